@@ -266,6 +266,13 @@ while t < temp_count
   let t = t + 1
 end
 
+* USABLE RANGE LEFT AFTER THE DRIFT
+let drift_margin_mv = 1000*(drift_vctrl_low_v - 0.3)
+let upper_margin_mv = 1000*(supply - 0.3 - drift_vctrl_high_v)
+if upper_margin_mv lt drift_margin_mv
+  let drift_margin_mv = upper_margin_mv
+end
+
 * FIGURES
 echo "f_low_ghz = $&f_low_ghz"
 echo "f_high_ghz = $&f_high_ghz"
@@ -278,6 +285,7 @@ echo "amplitude_min_v = $&amplitude_min_v"
 echo "amplitude_max_v = $&amplitude_max_v"
 echo "drift_vctrl_low_v = $&drift_vctrl_low_v"
 echo "drift_vctrl_high_v = $&drift_vctrl_high_v"
+echo "drift_margin_mv = $&drift_margin_mv"
 .endc
 
 .end

@@ -1,8 +1,6 @@
-* pll_analog: every analog block of the PLL, the coil and the wire loads between blocks
-
 .subckt pll_analog vdd vss ref_in band3 band2 band1 band0 bias_enable sspd_enable fll_enable
 + precharge gate lol_clear activity_clear out_enable
-+ clk_out_p clk_out_n lol activity divided state3 state2 state1 state0
++ clk_out_p clk_out_n lol activity divided state3 state2 state1 state0 vctrl
 
 * OSCILLATOR
 xcoil  tank_p tank_n vdd coil
