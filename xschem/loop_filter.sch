@@ -1,0 +1,134 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -200 100 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -200 160 0 0 {name=p2 lab=vss}
+C {iopin.sym} -200 220 0 0 {name=p3 lab=vctrl}
+C {ipin.sym} -200 280 0 0 {name=p4 lab=vmid}
+C {ipin.sym} -200 340 0 0 {name=p5 lab=precharge}
+C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=R w=1e-6 l=38.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 170 0 0 {name=l1 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 200 230 0 0 {name=l2 sig_type=std_logic lab=zero}
+T {10 kOhm, zero at 0.2 MHz with C1} 270 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 620 200 0 0 {name=C1_1 w=51.6u l=51.6u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 620 170 0 0 {name=l3 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 620 230 0 0 {name=l4 sig_type=std_logic lab=vss}
+T {4 pF unit, twenty make C1 = 80 pF} 690 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 200 0 0 {name=C1_2 w=51.6u l=51.6u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1040 170 0 0 {name=l5 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 1040 230 0 0 {name=l6 sig_type=std_logic lab=vss}
+T {C1 unit} 1110 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1460 200 0 0 {name=C1_3 w=51.6u l=51.6u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1460 170 0 0 {name=l7 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 1460 230 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {C1 unit} 1530 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1880 200 0 0 {name=C1_4 w=51.6u l=51.6u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1880 170 0 0 {name=l9 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 1880 230 0 0 {name=l10 sig_type=std_logic lab=vss}
+T {C1 unit} 1950 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 200 0 0 {name=C1_5 w=51.6u l=51.6u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 2300 170 0 0 {name=l11 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 2300 230 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {C1 unit} 2370 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2720 200 0 0 {name=C1_6 w=51.6u l=51.6u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 2720 170 0 0 {name=l13 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 2720 230 0 0 {name=l14 sig_type=std_logic lab=vss}
+T {C1 unit} 2790 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3140 200 0 0 {name=C1_7 w=51.6u l=51.6u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 3140 170 0 0 {name=l15 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 3140 230 0 0 {name=l16 sig_type=std_logic lab=vss}
+T {C1 unit} 3210 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 520 0 0 {name=C1_8 w=51.6u l=51.6u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 200 490 0 0 {name=l17 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 200 550 0 0 {name=l18 sig_type=std_logic lab=vss}
+T {C1 unit} 270 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 620 520 0 0 {name=C1_9 w=51.6u l=51.6u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 620 490 0 0 {name=l19 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 620 550 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {C1 unit} 690 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 520 0 0 {name=C1_10 w=51.6u l=51.6u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1040 490 0 0 {name=l21 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 1040 550 0 0 {name=l22 sig_type=std_logic lab=vss}
+T {C1 unit} 1110 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1460 520 0 0 {name=C1_11 w=51.6u l=51.6u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1460 490 0 0 {name=l23 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 1460 550 0 0 {name=l24 sig_type=std_logic lab=vss}
+T {C1 unit} 1530 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1880 520 0 0 {name=C1_12 w=51.6u l=51.6u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1880 490 0 0 {name=l25 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 1880 550 0 0 {name=l26 sig_type=std_logic lab=vss}
+T {C1 unit} 1950 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 520 0 0 {name=C1_13 w=51.6u l=51.6u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 2300 490 0 0 {name=l27 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 2300 550 0 0 {name=l28 sig_type=std_logic lab=vss}
+T {C1 unit} 2370 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2720 520 0 0 {name=C1_14 w=51.6u l=51.6u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 2720 490 0 0 {name=l29 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 2720 550 0 0 {name=l30 sig_type=std_logic lab=vss}
+T {C1 unit} 2790 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3140 520 0 0 {name=C1_15 w=51.6u l=51.6u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 3140 490 0 0 {name=l31 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 3140 550 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {C1 unit} 3210 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 840 0 0 {name=C1_16 w=51.6u l=51.6u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 200 810 0 0 {name=l33 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 200 870 0 0 {name=l34 sig_type=std_logic lab=vss}
+T {C1 unit} 270 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 620 840 0 0 {name=C1_17 w=51.6u l=51.6u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 620 810 0 0 {name=l35 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 620 870 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {C1 unit} 690 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 840 0 0 {name=C1_18 w=51.6u l=51.6u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1040 810 0 0 {name=l37 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 1040 870 0 0 {name=l38 sig_type=std_logic lab=vss}
+T {C1 unit} 1110 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1460 840 0 0 {name=C1_19 w=51.6u l=51.6u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1460 810 0 0 {name=l39 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 1460 870 0 0 {name=l40 sig_type=std_logic lab=vss}
+T {C1 unit} 1530 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1880 840 0 0 {name=C1_20 w=51.6u l=51.6u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1880 810 0 0 {name=l41 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 1880 870 0 0 {name=l42 sig_type=std_logic lab=vss}
+T {C1 unit} 1950 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 840 0 0 {name=C2 w=31.6u l=31.6u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 2300 810 0 0 {name=l43 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 2300 870 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {1.5 pF, pole at 10.8 MHz} 2370 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2720 840 0 0 {name=MPRP w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2740 810 0 1 {name=l45 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2700 840 0 0 {name=l46 sig_type=std_logic lab=precharge}
+C {lab_pin.sym} 2740 870 0 1 {name=l47 sig_type=std_logic lab=precharge_bar}
+C {lab_pin.sym} 2740 840 0 1 {name=l48 sig_type=std_logic lab=vdd}
+T {drives the pmos halves} 2790 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3140 840 0 0 {name=MPRN w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3160 810 0 1 {name=l49 sig_type=std_logic lab=precharge_bar}
+C {lab_pin.sym} 3120 840 0 0 {name=l50 sig_type=std_logic lab=precharge}
+C {lab_pin.sym} 3160 870 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3160 840 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1160 0 0 {name=MTVN w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1130 0 1 {name=l53 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 180 1160 0 0 {name=l54 sig_type=std_logic lab=precharge}
+C {lab_pin.sym} 220 1190 0 1 {name=l55 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 220 1160 0 1 {name=l56 sig_type=std_logic lab=vss}
+T {with MTVP near 1 kOhm at vmid} 270 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 1160 0 0 {name=MTVP w=16u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 1130 0 1 {name=l57 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 600 1160 0 0 {name=l58 sig_type=std_logic lab=precharge_bar}
+C {lab_pin.sym} 640 1190 0 1 {name=l59 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 640 1160 0 1 {name=l60 sig_type=std_logic lab=vdd}
+T {as MTVN} 690 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1160 0 0 {name=MTZN w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1130 0 1 {name=l61 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 1020 1160 0 0 {name=l62 sig_type=std_logic lab=precharge}
+C {lab_pin.sym} 1060 1190 0 1 {name=l63 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 1060 1160 0 1 {name=l64 sig_type=std_logic lab=vss}
+T {fills C1 in about 0.1 us from a stiff vmid} 1110 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1160 0 0 {name=MTZP w=16u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 1130 0 1 {name=l65 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 1440 1160 0 0 {name=l66 sig_type=std_logic lab=precharge_bar}
+C {lab_pin.sym} 1480 1190 0 1 {name=l67 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 1480 1160 0 1 {name=l68 sig_type=std_logic lab=vdd}
+T {as MTZN} 1530 1090 0 0 0.2 0.2 {}
