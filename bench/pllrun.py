@@ -20,9 +20,11 @@ VCO_PERIOD = 1 / TARGET_FREQUENCY
 STEP = 5e-12
 REFERENCE_EDGE = 200e-12            # ref_in from the board, through 50 ohm
 
-# The oscillator's halves are equal, so a run from the operating point needs a push on one base to
-# start. A node held by .ic during the operating point and released at time zero gives it.
-KICK = [("xvco.base_p", 0.80)]
+# The oscillator's halves are equal, and so are the divider's latches, so a run from the operating
+# point needs a push to start each. A node held by .ic during the operating point and released at
+# time zero gives it. Values are ngspice expressions of the corner's vdd.
+KICK = [("xvco.base_p", "0.80"), ("div_i_p", "vdd-0.1"), ("div_i_n", "vdd-0.3"),
+        ("div_q_p", "vdd-0.1"), ("div_q_n", "vdd-0.3")]
 
 # Every block of the loop, as the top level places them.
 CELLS = ("bias", "vco_core", "sampler_buffer", "sspd", "loop_filter", "cml_divider", "cml_to_cmos",
@@ -122,8 +124,8 @@ def reference_source(vdd, edges, stop):
 
 
 def static(name, high):
-    """A control held by a kit buffer, as a register of the logic would hold it."""
-    return f"x{name} {name} {'high' if high else '0'} vlogic 0 sg13g2_buf_1"
+    """A control held through 2 kOhm, about the output resistance of a small standard cell."""
+    return f"r{name} {name} {'high' if high else '0'} 2k"
 
 
 def stepped(name, when, vdd):
@@ -190,8 +192,7 @@ def harness(corner, band, edges, stop, logic, release=None, sspd_on=None):
         "* LOADS",
         "cphy_p clk_out_p 0 200f",
         "cphy_n clk_out_n 0 200f",
-        *(f"xread_{net} {net}_read {net} vlogic 0 sg13g2_buf_1" for net in
-          ("divided", "state3", "state2", "state1", "state0", "lol", "activity")),
+        "xread_divided divided_read divided vlogic 0 sg13g2_buf_2",
     ]
     return lines
 
@@ -206,22 +207,20 @@ def deck(corner, title, body, control, top=(), logic=False, initial=()):
         includes.append(copy)
     lines = [f"* {title}", *(f'.include "{path}"' for path in includes), "", *body, ""]
     if initial:
-        lines.append(".ic " + " ".join(f"{node}={value:.6g}" for node, value in initial))
+        lines.append(".ic " + " ".join(f"{node}={{{value}}}" if isinstance(value, str) else f"{node}={value:.6g}"
+                                       for node, value in initial))
     # XSPICE would cut trtol to 1 for the whole circuit, doubling the time points, and the logic
-    # only samples at clock edges, so the analog default stands.
-    lines += [".options method=trap", ".control", "set num_threads=1", "set xtrtol=7", "set wr_singlescale",
+    # only samples at clock edges, so the analog default stands. A 1 TOhm shunt on every node (1 pA)
+    # lets the operating point of the whole loop converge where gmin and source stepping failed.
+    lines += [".options method=trap rshunt=1e12", ".control", "set num_threads=1", "set xtrtol=7", "set wr_singlescale",
               "set wr_vecnames", *control, ".endc", ".end", ""]
     text = "\n".join(lines).replace("$ROOT", str(ROOT))
     return text
 
 
-def transient(stop, data, probes, start=0.0, power_up=False):
-    """Control lines of one transient at the frequency step, writing probes to data.
-
-    power_up skips the operating point: every node starts at zero but those given by .ic, and the
-    blocks start as they do at power-up. The whole loop's operating point does not always converge.
-    """
-    return [f"tran {STEP:.4e} {stop:.6e} {start:.6e} {STEP:.4e}{' uic' if power_up else ''}",
+def transient(stop, data, probes, start=0.0):
+    """Control lines of one transient at the frequency step, writing probes to data."""
+    return [f"tran {STEP:.4e} {stop:.6e} {start:.6e} {STEP:.4e}",
             f"wrdata {data} {' '.join(probes)}",
             "rusage trantime"]
 
@@ -367,7 +366,7 @@ def oscillator_run(corner, band, vctrl, name, stop, more=(), probes=("v(tank_p)"
             "rctrl vctrl_source vctrl 100", *blocks]
     data = f"{name}.txt"
     control = [f"tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}", f"wrdata {data} {' '.join(probes)}"]
-    initial = [(f"v({node})", value) for node, value in KICK]
+    initial = [(f"v({node})", value) for node, value in KICK if node.startswith("xvco.") or "xdiv" in more]
     ngspice(deck(corner, f"oscillator, band {band}, vctrl {vctrl:.4f} V", body, control, initial=initial),
             corner.folder, name)
     return lockmeter.read_waveforms(corner.folder / data, list(probes))
@@ -447,9 +446,8 @@ def tune(corner, log):
 
 # THE CLOSED LOOP
 
-PREROLL = 150e-9                     # bias, switched-capacitor references and oscillator settle
+PREROLL = 250e-9                     # bias, switched-capacitor references and oscillator settle
 FILTER_NODE = "zero"                 # the loop filter's node between R and C1
-SWITCH_NODE = "precharge_bar"        # the gate of its PMOS precharge switches
 OPEN_LOOP_PROBES = ("v(ref_in)", "v(xpll.sample_clock)", "v(xpll.pfd_reference)", "v(divided)",
                     "v(xpll.sb_p)", "v(xpll.sb_n)", "v(vctrl)")
 
@@ -469,19 +467,14 @@ class Loop:
     kick: tuple = tuple(KICK)
 
     def initial(self):
-        """Loop filter charged to vctrl, and the push that starts the oscillator.
-
-        The run starts at power-up, every other node at zero. The precharge switches' PMOS gate starts
-        high, or they would drain the filter into a vmid that the bias has not yet raised.
-        """
+        """Loop filter charged to vctrl, and the push that starts the oscillator."""
         return [("v(vctrl)", self.vctrl), (f"v(xpll.xlf.{FILTER_NODE})", self.vctrl),
-                (f"v(xpll.xlf.{SWITCH_NODE})", self.corner.vdd),
                 *((f"v(xpll.{node})", value) for node, value in self.kick)]
 
     def run(self, title, name, edges, stop, probes, release=None, sspd_on=None):
         body = harness(self.corner, self.band, edges, stop, self.logic, release=release, sspd_on=sspd_on)
         data = f"{name}.txt"
-        text = deck(self.corner, title, body, transient(stop, data, probes, power_up=True), top=self.top, logic=self.logic,
+        text = deck(self.corner, title, body, transient(stop, data, probes), top=self.top, logic=self.logic,
                     initial=self.initial())
         log = ngspice(text, self.corner.folder, name)
         return self.corner.folder / data, cpu_seconds(log)
@@ -492,11 +485,10 @@ class Loop:
         data, cpu = self.run(f"open loop, band {self.band}", name, edges, edges[-1] + 3e-9, OPEN_LOOP_PROBES)
         return waveforms(data, OPEN_LOOP_PROBES), edges, cpu
 
-    def closed(self, edges, first, stop, name, probes, sspd_on=None):
-        """The pre-roll's reference edges, then edges from first on; the loop is released just before."""
-        release = first - 1e-9
-        data, cpu = self.run(f"closed loop, band {self.band}", name, edges + reference_edges(first, stop), stop,
-                             probes, release=release, sspd_on=sspd_on)
+    def closed(self, edges, later, stop, name, probes, sspd_on=None):
+        """The pre-roll's reference edges, then the later ones; the loop is released just before those."""
+        data, cpu = self.run(f"closed loop, band {self.band}", name, list(edges) + list(later), stop, probes,
+                             release=later[0] - 1e-9, sspd_on=sspd_on)
         return data, cpu
 
     def settle_frequency(self, gain, log, tries=3):
@@ -514,11 +506,11 @@ class Loop:
         raise RunError(f"the open loop stays {found / TARGET_FREQUENCY - 1:+.2e} off 3.2 GHz after {tries} trims")
 
 
-def pfd_residual(columns, vdd, start):
-    """Mean of divided minus pfd_reference rising edges after start, each paired with the nearest."""
+def pfd_residual(columns, vdd, start, end=np.inf):
+    """Mean of divided minus pfd_reference rising edges between start and end, each paired with the nearest."""
     pfd = rising_edges(columns, "v(pfd_reference)", vdd)
     divided = rising_edges(columns, "v(divided)", vdd)
-    pfd = pfd[pfd >= start]
+    pfd = pfd[(pfd >= start) & (pfd <= end)]
     if len(pfd) == 0 or len(divided) == 0:
         raise RunError("no pfd_reference or divided edge in the window")
     nearest = divided[np.clip(np.searchsorted(divided, pfd), 0, len(divided) - 1)]

@@ -33,18 +33,18 @@ xbias  vdd vss bias_enable vmid vcm ibias_vco ibias_sb ibias_sbr ibias_sspd ibia
 
 * WIRE LOADS
 * Estimated from the floorplan: the tank and the bias lines run across the macro, the rest are local.
+* The divider, its converter and the retiming flop abut, and ref_buffer's replica holds the load of
+* divided (5 fF and one logic clock buffer), so those nets get no more here. The Q outputs carry the
+* input of the later quadrature converter as wire.
 xw_tank_p   tank_p vss cparasitic c=20f
 xw_tank_n   tank_n vss cparasitic c=20f
 xw_sb_p     sb_p vss cparasitic c=4f
 xw_sb_n     sb_n vss cparasitic c=4f
 xw_sbr_p    sbr_p vss cparasitic c=4f
 xw_sbr_n    sbr_n vss cparasitic c=4f
-xw_div_i_p  div_i_p vss cparasitic c=4f
-xw_div_i_n  div_i_n vss cparasitic c=4f
-xw_div_q_p  div_q_p vss cparasitic c=4f
-xw_div_q_n  div_q_n vss cparasitic c=4f
-xw_clock    clock_1g6 vss cparasitic c=8f
-xw_divided  divided vss cparasitic c=10f
+xw_div_q_p  div_q_p vss cparasitic c=6f
+xw_div_q_n  div_q_n vss cparasitic c=6f
+xw_divided  divided vss cparasitic c=5f
 xw_sample   sample_clock vss cparasitic c=20f
 xw_pfdref   pfd_reference vss cparasitic c=5f
 xw_up       up vss cparasitic c=3f

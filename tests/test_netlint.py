@@ -46,3 +46,8 @@ def test_wrong_pin_count_is_refused():
 @pytest.mark.parametrize("text", ["", "garbage\n", CLEAN.replace(".ends\n", ""), CLEAN + CLEAN])
 def test_garbled_netlist_fails(text):
     assert lint(text) == ["the netlist must hold exactly one .subckt ... .ends"]
+
+
+def test_duplicate_instance_is_found():
+    text = CLEAN.replace(".ends", "XC1 vmid vdd cap_cmim w=7e-6 l=7e-6 m=1\n.ends")
+    assert lint(text) == ["instance xc1 is placed 2 times"]

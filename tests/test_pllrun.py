@@ -135,11 +135,20 @@ def test_band_outside_the_code_fails():
     with pytest.raises(pllrun.RunError):
         pllrun.band_bits(16)
     assert pllrun.band_bits(5) == [
-        "xband0 band0 high vlogic 0 sg13g2_buf_1", "xband1 band1 0 vlogic 0 sg13g2_buf_1",
-        "xband2 band2 high vlogic 0 sg13g2_buf_1", "xband3 band3 0 vlogic 0 sg13g2_buf_1"]
+        "rband0 band0 high 2k", "rband1 band1 0 2k", "rband2 band2 high 2k", "rband3 band3 0 2k"]
 
 
 def test_cpu_time_is_read_and_its_absence_fails():
     assert pllrun.cpu_seconds("Transient time = 12.5\nTransient time = 1.5\n") == 14.0
     with pytest.raises(pllrun.RunError):
         pllrun.cpu_seconds("no analysis here")
+
+
+def test_pfd_residual_window_ends():
+    time = np.arange(0, 50e-9, 1e-12)
+    pfd = np.arange(1e-9, 45e-9, 10e-9)
+    lags = np.array([5e-12, 5e-12, 40e-12, 40e-12, 40e-12])
+    columns = {"time": time, "v(pfd_reference)": square(time, pfd, 5e-9),
+               "v(divided)": square(time, pfd + lags, 5e-9)}
+    assert pllrun.pfd_residual(columns, VDD, 0.0, 15e-9) == pytest.approx(5e-12, abs=0.2e-12)
+    assert pllrun.pfd_residual(columns, VDD, 15e-9) == pytest.approx(40e-12, abs=0.2e-12)

@@ -55,7 +55,9 @@ def lint(text):
     if not body:
         return ["the subcircuit holds no device"]
     uses = Counter(node for _, nodes, _ in body for node in nodes)
-    faults = [f"port {port} reaches no device" for port in ports if uses[port] == 0]
+    names = Counter(name.lower() for name, _, _ in body)
+    faults = [f"instance {name} is placed {count} times" for name, count in names.items() if count > 1]
+    faults += [f"port {port} reaches no device" for port in ports if uses[port] == 0]
     faults += [f"net {node} reaches one pin only" for node, count in uses.items()
                if count == 1 and node not in ports and node.lower() not in ("0", "sub!")]
     return faults
