@@ -25,7 +25,7 @@ def main():
     log(f"release at {first * 1e9:.3f} ns, open-loop PFD residual {residual * 1e12:.1f} ps")
 
     stop = first + LOOP_TIME
-    data, cpu = loop.closed(edges, first, stop, "loop", PROBES)
+    data, cpu = loop.closed(edges, pllrun.reference_edges(first, stop), stop, "loop", PROBES)
     columns = pllrun.waveforms(data, PROBES)
     window = stop - lockmeter.REFERENCE_CYCLES * pllrun.REFERENCE_PERIOD
     figures = lockmeter.assess(columns, corner.vdd, supplies=["i(vdd)"], window=(window, stop),

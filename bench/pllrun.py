@@ -321,7 +321,7 @@ def top_level(folder, replace):
 def oscillator_with_loads(more=()):
     """The oscillator, its three tank loads, the bias and the tank's wire loads, as top-level lines."""
     parts = instances()
-    keep = ["xcoil", "xvco", "xsb", "xsbr", "xout", "xbias", "xw_tank_p", "xw_tank_n", *more]
+    keep = ["xcoil", "xvco", "xsb", "xsbr", "xout", "xbias", "xlf", "xw_tank_p", "xw_tank_n", "xw_vctrl", *more]
     missing = [name for name in keep if name not in parts]
     if missing:
         raise RunError(f"the top level lost {', '.join(missing)}")
@@ -347,6 +347,7 @@ def bench_controls(corner, band, loaded):
         static("bias_enable", True),
         static("out_enable", True),
         static("gate", True),
+        static("precharge", False),
         "cphy_p clk_out_p 0 200f",
         "cphy_n clk_out_n 0 200f",
         "csample sample_clock 0 60f",
@@ -362,8 +363,9 @@ def oscillator_run(corner, band, vctrl, name, stop, more=(), probes=("v(tank_p)"
     # Bias outputs that no block here takes go into diodes, as their blocks would take them.
     loaded = [net for net in ("ibias_sspd", "ibias_div", "ibias_c2c", "ibias_ref", "ibias_fll")
               if sum(net in line.split() for line in blocks) == 1]
+    # vctrl is set through 1 MOhm, so the loop filter alone carries the varactors' ripple, as in the loop.
     body = [*bench_controls(corner, band, loaded), f"vctrl_source vctrl_source 0 {vctrl:.6f}",
-            "rctrl vctrl_source vctrl 100", *blocks]
+            "rctrl vctrl_source vctrl 1meg", *blocks]
     data = f"{name}.txt"
     control = [f"tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}", f"wrdata {data} {' '.join(probes)}"]
     initial = [(f"v({node})", value) for node, value in KICK if node.startswith("xvco.") or "xdiv" in more]
@@ -388,8 +390,7 @@ def tank(corner, band, vctrl, name, stop=30e-9):
 def divider_delay(corner, band, vctrl, name="divider_fit", stop=40e-9):
     """Delay from a rising tank crossing to the divided rising edge, modulo one oscillator period,
     and the divided edge's 10 to 90 % rise time."""
-    more = ["xdiv", "xc2c", "xtspc", "xw_sbr_p", "xw_sbr_n", "xw_div_i_p", "xw_div_i_n", "xw_div_q_p",
-            "xw_div_q_n", "xw_clock", "xw_divided"]
+    more = ["xdiv", "xc2c", "xtspc", "xw_sbr_p", "xw_sbr_n", "xw_div_q_p", "xw_div_q_n", "xw_divided"]
     columns = oscillator_run(corner, band, vctrl, name, stop, more, ("v(tank_p)", "v(tank_n)", "v(divided)"))
     time, difference = columns["time"], columns["v(tank_p)"] - columns["v(tank_n)"]
     crossings = lockmeter.crossings(time, difference, 0.0, rising=True)
@@ -446,7 +447,7 @@ def tune(corner, log):
 
 # THE CLOSED LOOP
 
-PREROLL = 250e-9                     # bias, switched-capacitor references and oscillator settle
+PREROLL = 150e-9                     # bias, tank amplitude and the varactors' mean charge settle
 FILTER_NODE = "zero"                 # the loop filter's node between R and C1
 OPEN_LOOP_PROBES = ("v(ref_in)", "v(xpll.sample_clock)", "v(xpll.pfd_reference)", "v(divided)",
                     "v(xpll.sb_p)", "v(xpll.sb_n)", "v(vctrl)")
@@ -479,9 +480,9 @@ class Loop:
         log = ngspice(text, self.corner.folder, name)
         return self.corner.folder / data, cpu_seconds(log)
 
-    def open(self, name):
+    def open(self, name, preroll=PREROLL):
         """Both pumps off through the pre-roll: the times that alignment needs."""
-        edges = reference_edges(2e-9, PREROLL)
+        edges = reference_edges(2e-9, preroll)
         data, cpu = self.run(f"open loop, band {self.band}", name, edges, edges[-1] + 3e-9, OPEN_LOOP_PROBES)
         return waveforms(data, OPEN_LOOP_PROBES), edges, cpu
 
@@ -492,18 +493,25 @@ class Loop:
         return data, cpu
 
     def settle_frequency(self, gain, log, tries=3):
-        """Open-loop runs that trim vctrl until the oscillator is within 100 ppm of 3.2 GHz."""
+        """Open-loop runs over the pre-roll that trim vctrl until the oscillator of the whole loop is
+        within 100 ppm of 3.2 GHz; returns the last run, which alignment reads."""
         for attempt in range(tries):
             columns, edges, cpu = self.open(f"open_{attempt}")
-            crossings = oscillator_crossings(columns)
-            found = frequency(crossings, crossings[-1] - 20e-9, crossings[-1])
-            held = columns["v(vctrl)"][-1]
-            log(f"open loop {attempt}: vctrl {self.vctrl:.4f} V (at the end {held:.4f} V) gives "
-                f"{found / 1e9:.6f} GHz ({cpu:.0f} s)")
+            found = open_frequency(columns)
+            log(f"open loop {attempt}: vctrl {self.vctrl:.4f} V gives {found / 1e9:.6f} GHz ({cpu:.0f} s)")
             if abs(found - TARGET_FREQUENCY) < 100e-6 * TARGET_FREQUENCY:
                 return columns, edges
             self.vctrl -= (found - TARGET_FREQUENCY) / gain
         raise RunError(f"the open loop stays {found / TARGET_FREQUENCY - 1:+.2e} off 3.2 GHz after {tries} trims")
+
+
+def open_frequency(columns):
+    """Oscillator frequency over the last 30 ns of an open-loop run. The tank's amplitude and the
+    varactors' mean charge settle over the first 100 ns, and the frequency with them."""
+    crossings = oscillator_crossings(columns)
+    if len(crossings) == 0:
+        raise RunError("the oscillator did not start in the open loop")
+    return frequency(crossings, crossings[-1] - 30e-9, crossings[-1])
 
 
 def pfd_residual(columns, vdd, start, end=np.inf):

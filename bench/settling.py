@@ -99,7 +99,7 @@ def main():
     log(f"release at {first * 1e9:.3f} ns, {OFFSET * 1e12:.1f} ps off, open-loop PFD residual {residual * 1e12:.1f} ps")
 
     stop = first + SETTLE_TIME
-    data, cpu = loop.closed(edges, first, stop, "settling", PROBES)
+    data, cpu = loop.closed(edges, pllrun.reference_edges(first, stop), stop, "settling", PROBES)
     columns = pllrun.waveforms(data, PROBES)
     window = stop - lockmeter.REFERENCE_CYCLES * pllrun.REFERENCE_PERIOD
     figures = lockmeter.assess(columns, corner.vdd, enable="v(sspd_enable)")
