@@ -1,18 +1,13 @@
 #!/usr/bin/env python3
-import sys
-
 import lockmeter
 import pllrun
+from pllrun import log
 
 OFFSET = 60e-12             # oscillator crossing after the sampling instant at release
 LOOP_TIME = 1.2e-6          # after release
 PROBES = [pllrun.PROBES[name] for name in (
     "v(sample_clock)", "v(sb_p)", "v(sb_n)", "v(divided)", "v(up_out)", "v(dn_out)", "v(pfd_reference)",
     "v(vctrl)", "v(sspd_enable)", "v(clk_out_p)", "v(clk_out_n)", "i(vdd)")]
-
-
-def log(text):
-    print(text, file=sys.stderr, flush=True)
 
 
 def main():
@@ -35,14 +30,9 @@ def main():
     figures["band"] = band
     figures["vctrl_start_v"] = loop.vctrl
     figures["cpu_s"] = cpu
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    pllrun.report(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (pllrun.RunError, lockmeter.LockmeterError) as error:
-        log(f"loop: {error}")
-        sys.exit(2)
+    pllrun.bench("loop", main)

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -53,6 +54,27 @@ PROBES = {
 
 class RunError(Exception):
     pass
+
+
+# BENCH SCRIPTS
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def report(figures):
+    """Print figures as signoff reads them, one "name = value" a line."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def bench(name, main):
+    """Run a bench's main; a run or measurement error ends it with status 2 and its reason."""
+    try:
+        sys.exit(main())
+    except (RunError, lockmeter.LockmeterError) as error:
+        log(f"{name}: {error}")
+        sys.exit(2)
 
 
 @dataclass
@@ -319,9 +341,11 @@ def top_level(folder, replace):
 
 
 def oscillator_with_loads(more=()):
-    """The oscillator, its three tank loads, the bias and the tank's wire loads, as top-level lines."""
+    """The oscillator, its three tank loads, the loop filter, the bias and the reference buffer, whose
+    sample clock refreshes the sampler buffers' switched-capacitor tails, as top-level lines."""
     parts = instances()
-    keep = ["xcoil", "xvco", "xsb", "xsbr", "xout", "xbias", "xlf", "xw_tank_p", "xw_tank_n", "xw_vctrl", *more]
+    keep = ["xcoil", "xvco", "xsb", "xsbr", "xout", "xbias", "xlf", "xref", "xw_tank_p", "xw_tank_n", "xw_vctrl",
+            "xw_sample", "xw_pfdref", *more]
     missing = [name for name in keep if name not in parts]
     if missing:
         raise RunError(f"the top level lost {', '.join(missing)}")
@@ -337,7 +361,7 @@ class Tank:
     slope: float                # differential slope at the rising crossing, V/s
 
 
-def bench_controls(corner, band, loaded):
+def bench_controls(corner, band, loaded, stop):
     vdd = corner.vdd
     return [
         f"vdd vdd 0 {vdd}",
@@ -350,8 +374,8 @@ def bench_controls(corner, band, loaded):
         static("precharge", False),
         "cphy_p clk_out_p 0 200f",
         "cphy_n clk_out_n 0 200f",
-        "csample sample_clock 0 60f",
-        "rsample sample_clock high 10k",
+        reference_source(vdd, reference_edges(2e-9, stop), stop),
+        "rref ref_source ref_in 50",
         *(f"xdiode_{net} {net} {net} 0 0 sg13_lv_nmos w=4u l=1u" for net in loaded),
     ]
 
@@ -364,7 +388,7 @@ def oscillator_run(corner, band, vctrl, name, stop, more=(), probes=("v(tank_p)"
     loaded = [net for net in ("ibias_sspd", "ibias_div", "ibias_c2c", "ibias_ref", "ibias_fll")
               if sum(net in line.split() for line in blocks) == 1]
     # vctrl is set through 1 MOhm, so the loop filter alone carries the varactors' ripple, as in the loop.
-    body = [*bench_controls(corner, band, loaded), f"vctrl_source vctrl_source 0 {vctrl:.6f}",
+    body = [*bench_controls(corner, band, loaded, stop), f"vctrl_source vctrl_source 0 {vctrl:.6f}",
             "rctrl vctrl_source vctrl 1meg", *blocks]
     data = f"{name}.txt"
     control = [f"tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}", f"wrdata {data} {' '.join(probes)}"]
@@ -375,7 +399,10 @@ def oscillator_run(corner, band, vctrl, name, stop, more=(), probes=("v(tank_p)"
 
 
 def tank(corner, band, vctrl, name, stop=30e-9):
-    """Frequency, amplitude and crossing slope of the tank over the last 10 ns."""
+    """Frequency, amplitude and crossing slope of the tank over the last 10 ns.
+
+    The sampler buffers' tails take about 150 ns to start, and the frequency falls by about 0.15 % as
+    they do. A 30 ns run serves the band search, and the loop trims vctrl from longer runs."""
     columns = oscillator_run(corner, band, vctrl, name, stop)
     time, difference = columns["time"], columns["v(tank_p)"] - columns["v(tank_n)"]
     crossings = lockmeter.crossings(time, difference, 0.0, rising=True)
@@ -387,7 +414,7 @@ def tank(corner, band, vctrl, name, stop=30e-9):
     return Tank(found, float((side.max() - side.min()) / 2), float(np.mean(at)))
 
 
-def divider_delay(corner, band, vctrl, name="divider_fit", stop=40e-9):
+def divider_delay(corner, band, vctrl, name="divider_fit", stop=190e-9):
     """Delay from a rising tank crossing to the divided rising edge, modulo one oscillator period,
     and the divided edge's 10 to 90 % rise time."""
     more = ["xdiv", "xc2c", "xtspc", "xw_sbr_p", "xw_sbr_n", "xw_div_q_p", "xw_div_q_n", "xw_divided"]
@@ -447,7 +474,7 @@ def tune(corner, log):
 
 # THE CLOSED LOOP
 
-PREROLL = 150e-9                     # bias, tank amplitude and the varactors' mean charge settle
+PREROLL = 150e-9                     # bias, sampler buffer tails and the varactors' mean charge settle
 FILTER_NODE = "zero"                 # the loop filter's node between R and C1
 OPEN_LOOP_PROBES = ("v(ref_in)", "v(xpll.sample_clock)", "v(xpll.pfd_reference)", "v(divided)",
                     "v(xpll.sb_p)", "v(xpll.sb_n)", "v(vctrl)")
@@ -487,9 +514,16 @@ class Loop:
         return waveforms(data, OPEN_LOOP_PROBES), edges, cpu
 
     def closed(self, edges, later, stop, name, probes, sspd_on=None):
-        """The pre-roll's reference edges, then the later ones; the loop is released just before those."""
+        """The pre-roll's reference edges, then the later ones, from the first of which the loop runs.
+
+        Through the open pre-roll the divider's phase is arbitrary, so the PFD holds a pulse of up to a
+        reference period into the first aligned edge, and the last pre-roll falling edge can come within
+        that pulse. The helper is released 2 ns after the first aligned edge, once the PFD has reset, so
+        the pulse moves no charge. The logic then enables the helper at the next falling edge.
+        """
+        release = later[0] + 2e-9
         data, cpu = self.run(f"closed loop, band {self.band}", name, list(edges) + list(later), stop, probes,
-                             release=later[0] - 1e-9, sspd_on=sspd_on)
+                             release=release, sspd_on=sspd_on)
         return data, cpu
 
     def settle_frequency(self, gain, log, tries=3):

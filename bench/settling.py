@@ -1,22 +1,17 @@
 #!/usr/bin/env python3
-import sys
-
 import numpy as np
 
 import lockmeter
 import pllrun
+from pllrun import log
 
 OFFSET = pllrun.VCO_PERIOD          # one oscillator period off the right lock point (R1)
 FREQUENCY_ERROR = 5e-4              # and this far off in frequency at release
 SETTLE_TIME = 2.5e-6
-FIT_POINTS = 5
+FIT_POINTS = 3                      # 0.30 V, vdd/2 and vdd - 0.30 V
 PROBES = [pllrun.PROBES[name] for name in (
     "v(sample_clock)", "v(sb_p)", "v(sb_n)", "v(divided)", "v(up_out)", "v(dn_out)", "v(pfd_reference)",
     "v(vctrl)", "v(sspd_enable)")]
-
-
-def log(text):
-    print(text, file=sys.stderr, flush=True)
 
 
 def oscillator_model(vdd, table, tank, delay, rise):
@@ -66,15 +61,18 @@ rbias ibias vss 16k
 
 def main():
     corner = pllrun.Corner.from_environment()
-    band, vctrl, gain = pllrun.tune(corner, log)
+    band, vctrl, _ = pllrun.tune(corner, log)
 
     # FITS AT THIS CORNER
     low, high = 0.3, corner.vdd - 0.3
     controls = np.linspace(low, high, FIT_POINTS)
-    table = [(value, pllrun.tank(corner, band, value, f"fit_{index}").frequency) for index, value in enumerate(controls)]
+    # Each fit runs through the pre-roll, since the sampler buffers load the tank once they start.
+    settled = pllrun.PREROLL + 30e-9
+    tanks = [pllrun.tank(corner, band, value, f"fit_{index}", settled) for index, value in enumerate(controls)]
+    table = [(value, tank.frequency) for value, tank in zip(controls, tanks)]
     table = [(0.0, table[0][1] - (table[1][1] - table[0][1]) / (controls[1] - controls[0]) * low), *table,
              (corner.vdd, table[-1][1] + (table[-1][1] - table[-2][1]) / (controls[1] - controls[0]) * 0.3)]
-    shape = pllrun.tank(corner, band, vctrl, "fit_shape")
+    shape = tanks[FIT_POINTS // 2]
     delay, rise = pllrun.divider_delay(corner, band, vctrl)
     log(f"fit: {[f'{value:.3f} V {found / 1e9:.4f} GHz' for value, found in table]}, amplitude "
         f"{shape.amplitude:.3f} V, slope {shape.slope * 1e-12 * 1e3:.2f} mV/ps, divider delay "
@@ -92,7 +90,8 @@ def main():
     })
 
     # START OFF FREQUENCY AND ONE PERIOD OFF
-    start = vctrl + FREQUENCY_ERROR * pllrun.TARGET_FREQUENCY / gain
+    controls, frequencies = zip(*table)
+    start = float(np.interp(pllrun.TARGET_FREQUENCY * (1 + FREQUENCY_ERROR), frequencies, controls))
     loop = pllrun.Loop(corner, band, start, top=(model, swapped), kick=())
     columns, edges, cpu = loop.open("open")
     first, residual = pllrun.alignment(columns, corner.vdd, edges, OFFSET)
@@ -111,14 +110,9 @@ def main():
     figures["locked"] = int(figures["locked"] and right)
     figures["pfd_residual_ps"] = final * 1e12
     figures["cpu_s"] = cpu
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    pllrun.report(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (pllrun.RunError, lockmeter.LockmeterError) as error:
-        log(f"settling: {error}")
-        sys.exit(2)
+    pllrun.bench("settling", main)

@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
-import sys
-
 import numpy as np
 
 import lockmeter
 import pllrun
+from pllrun import log
 
 CYCLES = 10                 # in lock, for the count
 STEP_CYCLES = 5             # after each phase step, for the sign
@@ -12,10 +11,6 @@ STEP = 20e-12               # the reference moves this much earlier, then as muc
 PROBES = [pllrun.PROBES[name] for name in (
     "v(sample_clock)", "v(sb_p)", "v(sb_n)", "v(divided)", "v(up_out)", "v(dn_out)", "v(pfd_reference)",
     "v(vctrl)")] + [f"v(xpll.xlf.{pllrun.FILTER_NODE})"]
-
-
-def log(text):
-    print(text, file=sys.stderr, flush=True)
 
 
 def schedule(first):
@@ -72,14 +67,9 @@ def main():
                                                    columns["v(dn_out)"][inside]], corner.vdd / 2, first),
         "cpu_s": cpu,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    pllrun.report(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (pllrun.RunError, lockmeter.LockmeterError) as error:
-        log(f"ten_cycles: {error}")
-        sys.exit(2)
+    pllrun.bench("ten_cycles", main)

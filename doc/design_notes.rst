@@ -70,6 +70,28 @@ Helper (pfd, discriminator, fll_pump, lol_flop)
 - Each discriminator transient took 5 s, because the compiled device models do not limit the time step.
   The bench starts from the PFD's reset state with .ic and runs one edge a clock.
 
+Divider chain and ref_buffer
+---------------------------
+
+- The CML divider sat at its balanced operating point and never toggled. The loop runs hold one latch
+  output apart with .ic through the operating point and release it at time zero.
+- The first latch did not regenerate (45 mV of swing) because its tail sat in triode. Wider pairs, a
+  clock bias at 0.75 × vdd and larger loads fixed it.
+- At the slow corner the ripple of the asynchronous stages reached 1.1 ns, and retiming on the MSB missed
+  a 625 ps window. The terminal count is retimed on the gated clock instead.
+- Retiming on the ungated clock gave an edge while the gate was shut. The flop takes the gated clock, and
+  the replica carries a copy of the gate.
+- The dynamic TSPC state leaked away while the gate was shut at 105 °C. Keepers hold it, and the
+  retiming flops are static.
+- The AC-coupled replica latch lost its state over a 5 ns hold. Its legs are now DC-coupled and
+  pseudo-differential.
+- The replica flop cleared through a PMOS on its output and started from 0.9 V, 20 ps early. It clears
+  through the precharge node, and the real flop carries the same dummy device.
+- The sampling edge took 33 to 40 ps at the slow corner from the gate resistance of 30 to 40 µm single
+  fingers. Fingers of about 4 µm bring it to 23 ps.
+- With a 75 µA bias and a 0.3 V input the divider failed. The tails are six times the diode and the
+  loads 1.6 kΩ.
+
 Bias and output_buffer
 ----------------------
 
@@ -100,3 +122,19 @@ Logic and the loop benches
   voltage from its own two nodes, and a cap_cmim is a subcircuit whose inner node stays at zero, so vctrl
   shared its charge into an empty C1. The loop runs start from the operating point with vctrl held by
   .ic, which charges every capacitor.
+- The frequency of the whole loop differed by about 0.2 % from the tuning deck's, in which vctrl came
+  from a 100 Ω source. The varactors put an 18 mV ripple at 6.4 GHz on vctrl, and its mean charge
+  settles over the first 100 ns. The tuning deck now holds vctrl through 1 MΩ with the loop filter in
+  place, and the loop runs trim vctrl from open-loop runs over the whole 150 ns pre-roll.
+- The operating point of the whole loop did not converge with gmin or source stepping. A 1 TΩ shunt on
+  every node (rshunt) lets it converge.
+- Ten cycles started in lock showed a 100 ps phase transient. The preset helper was enabled 1 ns
+  before the first aligned reference edge, inside a PFD pulse of up to 10 ns left from the open
+  pre-roll, and lifted vctrl by about 110 mV. The helper is now released 2 ns after the first aligned
+  edge, once the PFD has reset.
+- The first closed loop at typical (loop bench, schematic) did not lock. The logic enabled the helper
+  at the last falling edge of the pre-roll, which fell inside that same PFD pulse, and vctrl rose by
+  104 mV. The helper then held the phase at the edge of its dead zone (PFD error −77 ps), where a runt
+  passed every cycle, so the hand-over never saw 16 silent cycles and the SSPD stayed off. The release
+  after the first aligned edge fixes the bench. The hang itself is a case for the sequencer: a helper
+  parked at its dead-zone edge with any leak on vctrl keeps the activity flop set every cycle.

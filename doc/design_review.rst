@@ -72,3 +72,36 @@ severity, the fix we made or the reason for none, and the run or test that cover
      - margin
      - Sized for −40 °C (6.5 mA).
      - output_buffer swing printed by the loop bench
+   * - S1
+     - Between the helper's dead zone (about 80 ps) and the shorter lol_flop threshold, a hand-over
+       driven by lol_flop turns the SSPD off while the pump stays silent, so nothing moves the phase and
+       the loop hangs, in lock after a supply step or at cold start.
+     - blocks lock
+     - The hand-over reads the activity flop, set by ``up_out`` or ``dn_out`` through the same gates as
+       the pump. lol_flop only reports loss of lock. The 500-cycle band step will read the activity
+       flop too, as the sequencer's description in the pending list says.
+     - RTL testbench case "a loss-of-lock output alone leaves the SSPD on"; ``lol_missed`` of the
+       discriminator bench; the model with both thresholds is not built yet
+   * - S2
+     - A band chosen at one end of the junction range has no reach left for drift to the other end. The
+       coil's resistance alone (Q from 13.5 at −40 °C to 7.7 at 105 °C) moves the resonance by about
+       0.6 %.
+     - loses lock in traffic
+     - The coil model carries the metal's temperature coefficient. The vco bench keeps the band found at
+       this corner's temperature, moves to the other end of the range and finds the vctrl that gives
+       3.2 GHz there.
+     - own row ``band_drift`` (``vco.drift_margin_mv`` at least 0 at every corner)
+   * - S3
+     - The PFD replica left out the sampler_buffer, whose crossing lags the tank by 30 to 80 ps, so the
+       PFD zero and the sampler lock point need not nest within the dead zone.
+     - blocks lock
+     - A second sampler_buffer with the same load clocks the CML divider, so the replica path holds the
+       same delay.
+     - own row ``pfd_residual`` (ten_cycles, ±20 ps at every corner); loop bench prints it too
+   * - S4
+     - The divider has no clear, so a count of 16 × edges + end state is wrong unless the count starts
+       in state 0. An error of up to 15 counts sends the search three bands the wrong way.
+     - blocks lock
+     - The count is 16 × wraps + end state − start state, the counted edge being the wrap from 15 to 0.
+       The rule stands in the tspc_divider schematic and in the sequencer's description.
+     - not built yet (band search in the logic and the divider model); on the pending list

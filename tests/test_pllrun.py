@@ -152,3 +152,34 @@ def test_pfd_residual_window_ends():
                "v(divided)": square(time, pfd + lags, 5e-9)}
     assert pllrun.pfd_residual(columns, VDD, 0.0, 15e-9) == pytest.approx(5e-12, abs=0.2e-12)
     assert pllrun.pfd_residual(columns, VDD, 15e-9) == pytest.approx(40e-12, abs=0.2e-12)
+
+
+def test_open_frequency_reads_the_last_30_ns():
+    # 3.19 GHz for the first 100 ns, then 3.21 GHz: only the settled part counts
+    time = np.arange(0, 150e-9, 2e-12)
+    phase = np.where(time < 100e-9, 3.19e9 * time, 3.19e9 * 100e-9 + 3.21e9 * (time - 100e-9))
+    columns = {"time": time, "v(sb_p)": 0.2 * np.sin(2 * np.pi * phase), "v(sb_n)": -0.2 * np.sin(2 * np.pi * phase)}
+    assert pllrun.open_frequency(columns) == pytest.approx(3.21e9, rel=2e-5)
+
+
+def test_open_frequency_with_the_sides_swapped_is_unchanged():
+    time = np.arange(0, 60e-9, 2e-12)
+    wave = 0.2 * np.sin(2 * np.pi * 3.2e9 * time)
+    columns = {"time": time, "v(sb_p)": -wave, "v(sb_n)": wave}
+    assert pllrun.open_frequency(columns) == pytest.approx(3.2e9, rel=2e-5)
+
+
+def test_open_frequency_without_oscillation_fails():
+    time = np.arange(0, 60e-9, 2e-12)
+    columns = {"time": time, "v(sb_p)": np.full_like(time, 0.6), "v(sb_n)": np.full_like(time, 0.5)}
+    with pytest.raises(pllrun.RunError):
+        pllrun.open_frequency(columns)
+
+
+@pytest.mark.parametrize("logic, after", [(True, 2e-9), (False, 2e-9)])
+def test_helper_release_follows_the_first_aligned_edge(monkeypatch, logic, after):
+    seen = {}
+    monkeypatch.setattr(pllrun.Loop, "run", lambda self, *args, **keywords: (seen.update(keywords), 0.0))
+    loop = pllrun.Loop(corner=None, band=8, vctrl=0.6, logic=logic)
+    loop.closed([2e-9, 12e-9], [20e-9, 30e-9], 40e-9, "closed", [])
+    assert seen["release"] == pytest.approx(20e-9 + after)
