@@ -241,8 +241,13 @@ def deck(corner, title, body, control, top=(), logic=False, initial=()):
 
 
 def transient(stop, data, probes, start=0.0):
-    """Control lines of one transient at the frequency step, writing probes to data."""
-    return [f"tran {STEP:.4e} {stop:.6e} {start:.6e} {STEP:.4e}",
+    """Control lines of one transient at the frequency step, writing probes to data.
+
+    Only the probes are saved. A whole loop with every vector kept grows to 5 GB over 1.2 us, and
+    several such runs at once exhaust the machine's memory.
+    """
+    return [f"save {' '.join(probes)}",
+            f"tran {STEP:.4e} {stop:.6e} {start:.6e} {STEP:.4e}",
             f"wrdata {data} {' '.join(probes)}",
             "rusage trantime"]
 
@@ -391,7 +396,8 @@ def oscillator_run(corner, band, vctrl, name, stop, more=(), probes=("v(tank_p)"
     body = [*bench_controls(corner, band, loaded, stop), f"vctrl_source vctrl_source 0 {vctrl:.6f}",
             "rctrl vctrl_source vctrl 1meg", *blocks]
     data = f"{name}.txt"
-    control = [f"tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}", f"wrdata {data} {' '.join(probes)}"]
+    control = [f"save {' '.join(probes)}", f"tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}",
+               f"wrdata {data} {' '.join(probes)}"]
     initial = [(f"v({node})", value) for node, value in KICK if node.startswith("xvco.") or "xdiv" in more]
     ngspice(deck(corner, f"oscillator, band {band}, vctrl {vctrl:.4f} V", body, control, initial=initial),
             corner.folder, name)

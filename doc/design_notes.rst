@@ -138,3 +138,6 @@ Logic and the loop benches
   passed every cycle, so the hand-over never saw 16 silent cycles and the SSPD stayed off. The release
   after the first aligned edge fixes the bench. The hang itself is a case for the sequencer: a helper
   parked at its dead-zone edge with any leak on vctrl keeps the activity flop set every cycle.
+- The first whole CI run lost the slow-corner loop and settling runs to the memory limit. ngspice kept
+  every node of the loop, 4 to 5 GB a run over 1.2 µs, and eight runs shared 23 GB. The loop runs now
+  save their probes alone, about 70 MB a run.
