@@ -34,7 +34,7 @@ severity, the fix we made or the reason for none, and the run or test that cover
      - blocks lock
      - ``pfd_reference`` passes a replica of latch, converter and retiming flop; the top level fixes
        the crossing.
-     - ``pfd_residual_ps`` of the loop and ten_cycles benches
+     - own row ``pfd_residual`` (ten_cycles bench); the loop bench prints it too
    * - R4
      - A 32-cycle count of the divided clock is uncertain by 3 %, so the band search ends up to three
        bands off.

@@ -60,9 +60,12 @@ def lock(data, vdd, out):
     if len(enabled):
         upper.axvline(enabled[0] * 1e6, color="0.5", linewidth=0.8)
         upper.text(enabled[0] * 1e6, 80, " SSPD enabled", fontsize=8)
-    # One point a reference cycle keeps the file small and shows the mean under the ripple.
-    step = max(1, len(time) // 4000)
-    lower.plot(time[::step] * 1e6, columns["v(vctrl)"][::step], linewidth=0.8)
+    # The mean over each reference cycle, since the varactors put a 6.4 GHz ripple on vctrl.
+    bins = np.floor(time / 10e-9).astype(int)
+    counts = np.bincount(bins)
+    used = counts > 0
+    means = np.bincount(bins, weights=columns["v(vctrl)"])[used] / counts[used]
+    lower.plot((np.arange(len(counts))[used] + 0.5) * 10e-3, means, linewidth=0.8)
     lower.set_ylabel("vctrl (V)")
     lower.set_xlabel("time (us)")
     upper.set_title("whole loop on transistors, typical corner (schematic, bench loop)")
