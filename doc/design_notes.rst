@@ -141,3 +141,7 @@ Logic and the loop benches
 - The first whole CI run lost the slow-corner loop and settling runs to the memory limit. ngspice kept
   every node of the loop, 4 to 5 GB a run over 1.2 µs, and eight runs shared 23 GB. The loop runs now
   save their probes alone, about 70 MB a run.
+- The settling runs at typical and slow (fitted oscillator and dividers, started one VCO period and
+  0.05 % off) did not lock. The helper pulled the phase to the edge of its dead zone (PFD error −70 and
+  −78 ps) and fired a runt every cycle, so the SSPD was never enabled. This is the same hang as above,
+  and it stays open until the sequencer gives the hand-over a way out.
