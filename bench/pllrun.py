@@ -396,8 +396,7 @@ def oscillator_run(corner, band, vctrl, name, stop, more=(), probes=("v(tank_p)"
     body = [*bench_controls(corner, band, loaded, stop), f"vctrl_source vctrl_source 0 {vctrl:.6f}",
             "rctrl vctrl_source vctrl 1meg", *blocks]
     data = f"{name}.txt"
-    control = [f"save {' '.join(probes)}", f"tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}",
-               f"wrdata {data} {' '.join(probes)}"]
+    control = transient(stop, data, probes)
     initial = [(f"v({node})", value) for node, value in KICK if node.startswith("xvco.") or "xdiv" in more]
     ngspice(deck(corner, f"oscillator, band {band}, vctrl {vctrl:.4f} V", body, control, initial=initial),
             corner.folder, name)

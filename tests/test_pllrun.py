@@ -176,10 +176,10 @@ def test_open_frequency_without_oscillation_fails():
         pllrun.open_frequency(columns)
 
 
-@pytest.mark.parametrize("logic, after", [(True, 2e-9), (False, 2e-9)])
-def test_helper_release_follows_the_first_aligned_edge(monkeypatch, logic, after):
+@pytest.mark.parametrize("logic", [True, False])
+def test_helper_release_follows_the_first_aligned_edge(monkeypatch, logic):
     seen = {}
     monkeypatch.setattr(pllrun.Loop, "run", lambda self, *args, **keywords: (seen.update(keywords), 0.0))
     loop = pllrun.Loop(corner=None, band=8, vctrl=0.6, logic=logic)
     loop.closed([2e-9, 12e-9], [20e-9, 30e-9], 40e-9, "closed", [])
-    assert seen["release"] == pytest.approx(20e-9 + after)
+    assert seen["release"] == pytest.approx(20e-9 + 2e-9)
