@@ -144,4 +144,5 @@ Logic and the loop benches
 - The settling runs at typical and slow (fitted oscillator and dividers, started one VCO period and
   0.05 % off) did not lock. The helper pulled the phase to the edge of its dead zone (PFD error −70 and
   −78 ps) and fired a runt every cycle, so the SSPD was never enabled. This is the same hang as above,
-  and it stays open until the sequencer gives the hand-over a way out.
+  and it stays open until the sequencer gives the hand-over a way out. The fast run of the next whole CI
+  run parked the same way, at −63 ps.
