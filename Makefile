@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists test unit signoff loop clean
+.PHONY: all netlists test unit signoff loop blocks clean
 
 all: netlists rtl
 
@@ -32,16 +32,59 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: unit signoff
 
-unit: all
+unit: all rtl-lint
 	python3 -m pytest -q tests
 
 signoff: all
+	@test -n "$(CONFIGS)" || { echo "no sign-off configuration under signoff/"; exit 1; }
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # MAIN JOB
 # The whole transistor loop at the typical corner, printing its lock figures.
 loop: all
 	signoff sim signoff/pll.toml loop --corner typ
+
+# BLOCK BENCHES
+# Benches that no row reads, at one corner (CORNER=slow or fast for the others).
+CORNER ?= typ
+BLOCK_BENCHES := vco_core sspd divider ref_buffer pfd bias output_buffer alignment
+
+blocks: all
+	signoff sim bench/blocks.toml $(BLOCK_BENCHES) --corner $(CORNER) --out build/blocks/$(CORNER)
+
+# CROSSINGS
+# Each block's shortest bench once at the crossed corners of bench/crossings.toml, outside the CI
+# and `make test`. Two runs go at a time.
+CROSSING_CORNERS := slow_cold,fast_hot,slow_bcs,fast_wcs
+CROSSING_BENCHES := vco discriminator sspd divider ref_buffer pfd bias output_buffer
+
+.PHONY: crossings
+crossings: all
+	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 2 \
+	  --out build/crossings
+
+# THRESHOLDS
+# The discriminator's pump edge, loss-of-lock and activity thresholds on each of the ten fixed mismatch
+# seeds at typical, outside the CI and `make test`. Two runs go at a time. Each seed's figures are
+# gathered from its log into build/thresholds/figures.txt, and a seed whose log lacks one fails.
+THRESHOLD_RUNS := build/thresholds/runs/spec/thresholds
+THRESHOLD_FIGURES := deadzone_ps lol_deadzone_ps lol_margin_ps activity_deadzone_ps activity_margin_ps \
+  lol_missed activity_early
+
+.PHONY: thresholds
+thresholds: all
+	@rm -f build/thresholds/figures.txt
+	signoff sim bench/blocks.toml thresholds --corner typ --samples 10 --at full_sweeps=1 -j 2 \
+	  --out build/thresholds/runs
+	@for sample in 1 2 3 4 5 6 7 8 9 10; do \
+	  log=$(THRESHOLD_RUNS)/typ_full_sweeps_1.0_sample_$$sample/run.log; \
+	  echo "sample $$sample"; \
+	  for figure in $(THRESHOLD_FIGURES); do \
+	    grep -E "^$$figure = -?[0-9.]+(e[-+]?[0-9]+)?$$" $$log || { echo "sample $$sample printed no $$figure" >&2; exit 1; }; \
+	  done; \
+	done > build/thresholds/figures.partial
+	mv build/thresholds/figures.partial build/thresholds/figures.txt
+	cat build/thresholds/figures.txt
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 Phase-frequency detector and helper pump
 .options method=trap
-.param skew=0
+.param skew=0 width=100p
 .csparam vmid={vdd/2}
 
 vdd vdd 0 {vdd}
@@ -16,11 +16,13 @@ xfb2 feedback feedback_b vdd 0 sg13g2_inv_2
 
 * DETECTOR, LOADED BY THE DISCRIMINATOR AND LOL_FLOP
 xpfd vdd 0 reference feedback up dn pfd
-xdisc vdd 0 up dn up_out dn_out lol_up lol_dn discriminator
+xdisc vdd 0 up dn up_out dn_out lol_up lol_dn act_up act_dn discriminator
 xwire_up up 0 cparasitic C=5f
 xwire_dn dn 0 cparasitic C=5f
 xload_up_out up_out 0 cparasitic C=10f
 xload_dn_out dn_out 0 cparasitic C=10f
+xload_act_up act_up 0 cparasitic C=10f
+xload_act_dn act_dn 0 cparasitic C=10f
 xclear clear reference vdd 0 sg13g2_inv_1
 xbalance balance feedback vdd 0 sg13g2_inv_1
 xlol vdd 0 lol_up lol_dn clear lol lol_flop
@@ -56,6 +58,18 @@ idn_mid vdd ibias_dn_mid 50u
 idn_high vdd ibias_dn_high 50u
 ioff vdd ibias_off 50u
 
+* PUMP CHARGE AGAINST PULSE WIDTH
+* One pulse from an inverter pair drives the up side of one pump and the down side of another.
+vpulse pulse_source 0 pulse({vdd} 0 0.2n 30p 30p {width} 10n)
+xpulse pulse pulse_source vdd 0 sg13g2_inv_2
+xload_pulse pulse 0 cparasitic C=5f
+xwidth_up vdd 0 pulse low high vctrl_width_up ibias_width_up fll_pump
+xwidth_dn vdd 0 low pulse high vctrl_width_dn ibias_width_dn fll_pump
+vwidth_up vctrl_width_up 0 {vdd/2}
+vwidth_dn vctrl_width_dn 0 {vdd/2}
+iwidth_up vdd ibias_width_up 50u
+iwidth_dn vdd ibias_width_dn 50u
+
 .control
 set num_threads=1
 
@@ -81,6 +95,46 @@ echo "pump_mismatch_pct_low = $&mismatch_low"
 echo "pump_mismatch_pct_mid = $&mismatch_mid"
 echo "pump_mismatch_pct_high = $&mismatch_high"
 echo "pump_disabled_na = $&off"
+set current_up = "$&up_mid"
+set current_dn = "$&dn_mid"
+
+* PUMP CHARGE AGAINST PULSE WIDTH
+* The charge of each side at 100 ps of pulse and at 10, 20 and 50 ps more, against the
+* measured current times the added width. The worst ratio is printed as an error in percent.
+save i(vwidth_up) i(vwidth_dn) v(pulse)
+set worst = 0
+foreach extra 0 10 20 50
+  let pulse_width = (100 + $extra) * 1e-12
+  alterparam width = $&pulse_width
+  reset
+  tran 1p 1n 0 10p
+  meas tran measured trig v(pulse) val=$&vmid rise=1 targ v(pulse) val=$&vmid fall=1
+  let window = time gt 0.1n
+  let last = length(time) - 1
+  let charge = integ(i(vwidth_up) * window)
+  let q_up = charge[last] * 1e15
+  let charge = integ(-i(vwidth_dn) * window)
+  let q_dn = charge[last] * 1e15
+  let measured_ps = measured * 1e12
+  echo "pulse $&measured_ps ps: up $&q_up fC, down $&q_dn fC"
+  if $extra = 0
+    set base_width = "$&measured_ps"
+    set base_up = "$&q_up"
+    set base_dn = "$&q_dn"
+  else
+    let ratio_up = (q_up - $base_up) / ($current_up * 1e-3 * (measured_ps - $base_width))
+    let ratio_dn = (q_dn - $base_dn) / ($current_dn * 1e-3 * (measured_ps - $base_width))
+    let error_up = abs(ratio_up - 1)
+    let error_dn = abs(ratio_dn - 1)
+    let error = 100 * (error_up * (error_up ge error_dn) + error_dn * (error_dn gt error_up))
+    echo "  ratio of I dt: up $&ratio_up, down $&ratio_dn"
+    set error = "$&error"
+    if $error > $worst
+      set worst = $error
+    end
+  end
+end
+echo "pump_width_error_pct = $worst"
 
 * DETECTOR WIDTHS
 * Widths at vdd/2. The width difference must follow the skew down to zero.
@@ -132,4 +186,5 @@ let set_ok = lol_before_clear gt vmid
 let clear_ok = lol_after_clear lt vmid
 echo "lol_flop_set = $&set_ok"
 echo "lol_flop_cleared = $&clear_ok"
+rusage totalcputime
 .endc

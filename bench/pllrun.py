@@ -2,14 +2,20 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 import lockmeter
+import wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import loop_model   # noqa: E402
+
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # FREQUENCY PLAN
@@ -102,32 +108,56 @@ ERROR = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b.*|Timestep too small.*|simula
 
 
 def ngspice(deck, folder, name):
-    """Run one deck in folder; return its log, or raise with the first error that ngspice printed."""
+    """Run one deck in folder; return its log, or raise with the first error that ngspice printed.
+
+    Every run's CPU time (user and system) goes into LEDGER and the bench's log. Runs may go
+    concurrently from a pool, so each run's CPU is read from its own process, not from the children
+    of this one.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    LEDGER.append((name, cpu))
+    print(f"run {folder / name}.sp: {cpu:.1f} s CPU", file=sys.stderr, flush=True)
     text = log.read_text(errors="replace")
     found = ERROR.search(text)
-    if done.returncode != 0 or found:
+    if process.returncode != 0 or found:
         raise RunError(f"ngspice failed on {folder / name}.sp: "
-                       f"{found.group(0).strip() if found else f'exit code {done.returncode}'}")
+                       f"{found.group(0).strip() if found else f'exit code {process.returncode}'}")
     return text
 
 
-def cpu_seconds(log):
-    """CPU time of the transient analyses in a log (ngspice's rusage)."""
-    found = [float(value) for value in re.findall(r"(?im)^\s*Transient (?:analysis )?time\s*=\s*([\d.eE+-]+)", log)]
-    if not found:
-        raise RunError("the log holds no transient time (rusage trantime)")
-    return sum(found)
+LEDGER = []                             # (run name, CPU seconds) of every ngspice run of this process
+
+
+def cpu_total():
+    """CPU seconds of every ngspice run so far."""
+    return sum(cpu for _, cpu in LEDGER)
+
+
+# PREPARATION IN PARALLEL
+
+# A machine shared by several benches may hold each to fewer processes through PLL_WORKERS.
+WORKERS = int(os.environ.get("PLL_WORKERS", "3"))
+
+
+def parallel(*calls):
+    """Run independent calls, each of them single-threaded ngspice runs, at most WORKERS at a time;
+    returns their results in order and raises the first failure."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(call) for call in calls]
+        return [future.result() for future in futures]
 
 
 def waveforms(path, names):
     """The named deck vectors of a wrdata file, keyed by lockmeter's column names where they have one."""
-    columns = lockmeter.read_waveforms(path, list(names))
+    columns = wrdata.read(path, list(names), RunError)
     by_deck = {deck.lower(): column for column, deck in PROBES.items()}
     return {by_deck.get(name, name): values for name, values in columns.items()}
 
@@ -203,8 +233,10 @@ def harness(corner, band, edges, stop, logic, release=None, sspd_on=None):
             "* PRESET STATE",
             stepped("fll_enable", release if release is not None else never, vdd),
             stepped("sspd_enable", sspd_on if sspd_on is not None else never, vdd),
-            "xclear_a activity_clear ref_in vlogic 0 sg13g2_inv_1",
-            "xclear_l lol_clear ref_in vlogic 0 sg13g2_inv_1",
+            # Inverters on ref_in send ref_in to NaN in the operating point of the whole loop, so
+            # the clears follow the board's source instead, which leaves out two gate loads.
+            "xclear_a activity_clear ref_source vlogic 0 sg13g2_inv_1",
+            "xclear_l lol_clear ref_source vlogic 0 sg13g2_inv_1",
         ]
     lines += [
         "",
@@ -357,6 +389,120 @@ def oscillator_with_loads(more=()):
     return [parts[name].replace(" vss ", " 0 ") for name in keep]
 
 
+# SLOW NODES
+
+# The sampler buffers' switched-capacitor reference takes 300 to 500 ns to settle, longer than any
+# pre-roll, and the tank's load and the divider's clock follow its tail current. A quiet run of the
+# blocks around it, without the oscillator, so that its steps follow the 100 MHz clock alone, measures
+# the settled values. Every later run of the bench starts from them through .ic.
+SLOW_NODES = tuple(f"{buffer}.{node}" for buffer in ("xsb", "xsbr")
+                   for node in ("sc_node", "comp", "copy_gate", "tail_gate", "ota_out", "gate_bias")) + ("vmid", "vcm")
+QUIET_TIME = 600e-9
+QUIET_STEP = 50e-12
+QUIET_BLOCKS = ("xcoil", "xsb", "xsbr", "xsspd", "xout", "xbias", "xlf", "xref", "xw_tank_p", "xw_tank_n", "xw_vctrl",
+                "xw_sample", "xw_pfdref", "xw_sb_p", "xw_sb_n", "xw_sbr_p", "xw_sbr_n", "xw_vmid", "xw_vcm")
+SETTLED = 1e-3                      # V, largest move of a slow node over the last 100 ns
+
+
+def slow_nodes(corner, name="quiet"):
+    """Settled values of SLOW_NODES at the corner, keyed by their names in the top level."""
+    parts = instances()
+    missing = [block for block in QUIET_BLOCKS if block not in parts]
+    if missing:
+        raise RunError(f"the top level lost {', '.join(missing)}")
+    blocks = [parts[block].replace(" vss ", " 0 ") for block in QUIET_BLOCKS]
+    loaded = [net for net in ("ibias_vco", "ibias_div", "ibias_c2c", "ibias_fll")
+              if sum(net in line.split() for line in blocks) == 1]
+    body = [*bench_controls(corner, 0, loaded, QUIET_TIME), static("sspd_enable", False),
+            f"vctrl_source vctrl_source 0 {corner.vdd / 2:.6f}", "rctrl vctrl_source vctrl 1meg", *blocks]
+    probes = [f"v({node})" for node in SLOW_NODES]
+    data = f"{name}.txt"
+    control = [f"save {' '.join(probes)}", f"tran 1e-9 {QUIET_TIME:.6e} 0 {QUIET_STEP:.4e}",
+               f"wrdata {data} {' '.join(probes)}", "rusage trantime"]
+    text = deck(corner, "quiet run of the sub-sampling path and its bias", body, control)
+    # Output on the 1 ns grid alone; the solver still steps at every clock edge.
+    text = text.replace(".options method=trap", ".options method=trap interp")
+    ngspice(text, corner.folder, name)
+    columns = wrdata.read(corner.folder / data, probes, RunError)
+    time = columns["time"]
+    last = time >= QUIET_TIME - REFERENCE_PERIOD
+    earlier = (time >= QUIET_TIME - 100e-9 - REFERENCE_PERIOD) & (time < QUIET_TIME - 100e-9)
+    values = {}
+    for node, probe in zip(SLOW_NODES, probes):
+        values[node] = float(np.mean(columns[probe][last]))
+        moved = values[node] - float(np.mean(columns[probe][earlier]))
+        if abs(moved) > SETTLED:
+            raise RunError(f"{node} still moves {moved * 1e3:.1f} mV over the last 100 ns of the quiet run")
+    return values
+
+
+# THE OSCILLATOR'S START-UP KICK
+# As the tank's swing builds up, the varactors' AC-coupled gates and their bias divider are pulled off
+# their operating points (var_b about 9 mV low at typical) and come back through their rppd bias
+# resistors with about 60 ns, so the oscillator falls by some 150 ppm through the pre-roll and the closed
+# run (150 ns open whole loop, typical, 2026-12-23). The operating point already holds the settled
+# values. The kick adds to whatever a node starts from, and both decay through the node's own RC, so an
+# open oscillator run at the loop's band and vctrl measures the kick's tail, and the loop's runs start
+# each node that far the other way.
+KICKED_NODES = ("xvco.var_a_p", "xvco.var_a_n", "xvco.var_b_p", "xvco.var_b_n", "xvco.var_high", "xvco.var_low")
+KICK_RUN = 80e-9
+KICK_WINDOWS = ((15e-9, 30e-9), (30e-9, 45e-9), (45e-9, 60e-9))   # s after the swing reaches 90 %
+LEAST_KICK = 0.3e-3                 # V, below which a node is left alone
+DECAY_SPREAD = 1.5                  # most ratio of the two decay rates that still reads as one RC
+
+
+def period_mean(time, values, crossings, start, stop):
+    """Mean of values over the whole oscillator periods between start and stop, so the tank's swing on
+    the node drops out."""
+    inside = crossings[(crossings >= start) & (crossings <= stop)]
+    if len(inside) < 2:
+        raise RunError(f"no whole oscillator period between {start:g} and {stop:g} s")
+    fine = np.linspace(inside[0], inside[-1], 40 * (len(inside) - 1) + 1)
+    return float(np.mean(np.interp(fine[:-1], time, values)))
+
+
+def kick_offset(offsets, centres):
+    """Offset of a node to cancel at time zero, from its offsets in equally spaced windows centred at
+    centres (s after time zero). The offset decays back to the operating point through the node's own
+    RC, the same from any start, so the tail extrapolated to time zero is the value that cancels it.
+    A node whose offsets change sign, grow, or decay at two rates that differ by more than DECAY_SPREAD
+    is not on one RC tail and is left alone."""
+    first, middle, last = offsets
+    if abs(first) < LEAST_KICK or min(first * middle, middle * last) <= 0:
+        return 0.0
+    if not abs(first) > abs(middle) > abs(last):
+        return 0.0
+    early, late = np.log(first / middle), np.log(middle / last)
+    if max(early, late) > DECAY_SPREAD * min(early, late):
+        return 0.0
+    decay = (centres[-1] - centres[0]) / np.log(first / last)
+    return first * np.exp(centres[0] / decay)
+
+
+def startup_presets(corner, band, vctrl, presets, name="kick"):
+    """Initial values of KICKED_NODES that cancel the start-up kick, keyed by their names in the top level."""
+    probes = ("v(tank_p)", "v(tank_n)", *(f"v({node})" for node in KICKED_NODES))
+    columns = oscillator_run(corner, band, vctrl, name, KICK_RUN, presets, probes=probes)
+    time, difference = columns["time"], columns["v(tank_p)"] - columns["v(tank_n)"]
+    crossings = lockmeter.crossings(time, difference, 0.0, rising=True)
+    if len(crossings) < 100:
+        raise RunError(f"the oscillator made {len(crossings)} periods in {KICK_RUN * 1e9:g} ns")
+    # The swing's envelope, period by period; the windows count from where it reaches 90 %.
+    peaks = np.array([np.max(np.abs(difference[(time >= a) & (time < b)])) for a, b in zip(crossings, crossings[1:])])
+    started = crossings[np.argmax(peaks >= 0.9 * peaks[-1])]
+    if started + KICK_WINDOWS[-1][1] > crossings[-1]:
+        raise RunError(f"the swing reaches 90 % at {started * 1e9:.1f} ns, too late for the kick's windows")
+    centres = [started + (start + stop) / 2 for start, stop in KICK_WINDOWS]
+    values = {}
+    for node in KICKED_NODES:
+        trace = columns[f"v({node})"]
+        operating = float(trace[0])
+        offsets = [period_mean(time, trace, crossings, started + start, started + stop) - operating
+                   for start, stop in KICK_WINDOWS]
+        values[node] = operating - kick_offset(offsets, centres)
+    return values
+
+
 # TUNING
 
 @dataclass
@@ -364,6 +510,7 @@ class Tank:
     frequency: float
     amplitude: float            # peak a side about its mean, V
     slope: float                # differential slope at the rising crossing, V/s
+    vctrl: float                # mean over the window, V
 
 
 def bench_controls(corner, band, loaded, stop):
@@ -385,7 +532,7 @@ def bench_controls(corner, band, loaded, stop):
     ]
 
 
-def oscillator_run(corner, band, vctrl, name, stop, more=(), probes=("v(tank_p)", "v(tank_n)")):
+def oscillator_run(corner, band, vctrl, name, stop, presets, more=(), probes=("v(tank_p)", "v(tank_n)")):
     """The tank with its real loads at a band and a held vctrl, and any more top-level instances."""
     blocks = oscillator_with_loads(more)
 
@@ -398,17 +545,19 @@ def oscillator_run(corner, band, vctrl, name, stop, more=(), probes=("v(tank_p)"
     data = f"{name}.txt"
     control = transient(stop, data, probes)
     initial = [(f"v({node})", value) for node, value in KICK if node.startswith("xvco.") or "xdiv" in more]
+    initial += [(f"v({node})", value) for node, value in presets.items()]
     ngspice(deck(corner, f"oscillator, band {band}, vctrl {vctrl:.4f} V", body, control, initial=initial),
             corner.folder, name)
-    return lockmeter.read_waveforms(corner.folder / data, list(probes))
+    return wrdata.read(corner.folder / data, list(probes), RunError)
 
 
-def tank(corner, band, vctrl, name, stop=30e-9):
-    """Frequency, amplitude and crossing slope of the tank over the last 10 ns.
+def tank(corner, band, vctrl, name, presets, stop=20e-9):
+    """Frequency, amplitude, crossing slope and mean vctrl of the tank over the last 10 ns.
 
-    The sampler buffers' tails take about 150 ns to start, and the frequency falls by about 0.15 % as
-    they do. A 30 ns run serves the band search, and the loop trims vctrl from longer runs."""
-    columns = oscillator_run(corner, band, vctrl, name, stop)
+    The varactors lift vctrl by about 10 mV as the oscillator starts, and it falls back through the
+    filter's resistor with about 20 ns, so the frequency goes with the vctrl measured beside it.
+    """
+    columns = oscillator_run(corner, band, vctrl, name, stop, presets, probes=("v(tank_p)", "v(tank_n)", "v(vctrl)"))
     time, difference = columns["time"], columns["v(tank_p)"] - columns["v(tank_n)"]
     crossings = lockmeter.crossings(time, difference, 0.0, rising=True)
     found = frequency(crossings, stop - 10e-9, stop)
@@ -416,14 +565,16 @@ def tank(corner, band, vctrl, name, stop=30e-9):
     side = columns["v(tank_p)"][inside]
     slope = np.gradient(difference, time)
     at = np.interp(crossings[crossings >= stop - 10e-9], time, slope)
-    return Tank(found, float((side.max() - side.min()) / 2), float(np.mean(at)))
+    return Tank(found, float((side.max() - side.min()) / 2), float(np.mean(at)),
+                float(np.mean(columns["v(vctrl)"][inside])))
 
 
-def divider_delay(corner, band, vctrl, name="divider_fit", stop=190e-9):
+def divider_delay(corner, band, vctrl, presets, name="divider_fit", stop=60e-9):
     """Delay from a rising tank crossing to the divided rising edge, modulo one oscillator period,
     and the divided edge's 10 to 90 % rise time."""
     more = ["xdiv", "xc2c", "xtspc", "xw_sbr_p", "xw_sbr_n", "xw_div_q_p", "xw_div_q_n", "xw_divided"]
-    columns = oscillator_run(corner, band, vctrl, name, stop, more, ("v(tank_p)", "v(tank_n)", "v(divided)"))
+    columns = oscillator_run(corner, band, vctrl, name, stop, presets, more,
+                             ("v(tank_p)", "v(tank_n)", "v(divided)"))
     time, difference = columns["time"], columns["v(tank_p)"] - columns["v(tank_n)"]
     crossings = lockmeter.crossings(time, difference, 0.0, rising=True)
     edges = lockmeter.crossings(time, columns["v(divided)"], corner.vdd / 2, rising=True)
@@ -439,50 +590,88 @@ def divider_delay(corner, band, vctrl, name="divider_fit", stop=190e-9):
     return delay, rise
 
 
-def tune(corner, log):
-    """The band whose frequency at vdd/2 is nearest 3.2 GHz, its vctrl for 3.2 GHz and its gain."""
+@dataclass
+class Tuning:
+    band: int
+    vctrl: float                # V for 3.2 GHz
+    gain: float                 # K_VCO, Hz/V
+    tank: Tank                  # at the band and vdd/2
+
+
+PROBE_BANDS = (3, 12)
+GAIN_GUESS = 130e6                  # Hz/V, the plan's K_VCO, only to place the second vctrl
+
+
+def band_for(frequencies, target=TARGET_FREQUENCY):
+    """The code whose 1/f^2, a straight line in the code of a binary capacitor bank, meets the target."""
+    (low, f_low), (high, f_high) = sorted(frequencies.items())
+    per_code = (f_high ** -2 - f_low ** -2) / (high - low)
+    if per_code == 0:
+        raise RunError(f"bands {low} and {high} give the same frequency")
+    code = low + (target ** -2 - f_low ** -2) / per_code
+    return int(np.clip(round(code), 0, 15)), per_code
+
+
+def tune(corner, log, presets):
+    """The band whose frequency at vdd/2 is nearest 3.2 GHz, its vctrl for 3.2 GHz and its gain.
+
+    Two bands give the line of 1/f^2 against the code. The band it picks is then measured at vdd/2 and,
+    in parallel, at the vctrl that the plan's gain and the line put at 3.2 GHz, each frequency against
+    the vctrl measured with it. The open loop trims vctrl further.
+    """
     mid = corner.vdd / 2
-    measured = {}
 
-    def at(band, vctrl):
-        key = (band, round(vctrl, 5))
-        if key not in measured:
-            measured[key] = tank(corner, band, vctrl, f"tune_{len(measured)}").frequency
-            log(f"tune band {band} vctrl {vctrl:.4f} V: {measured[key] / 1e9:.5f} GHz")
-        return measured[key]
+    def name(band, vctrl):
+        return f"tune_{band}_{round(vctrl * 1e4)}"
 
-    # Binary search on the band code, then the nearer of the two neighbours.
-    low, high = 0, 15
-    while high - low > 1:
-        middle = (low + high) // 2
-        if at(middle, mid) < TARGET_FREQUENCY:
-            low = middle
-        else:
-            high = middle
-    band = min((low, high), key=lambda code: abs(at(code, mid) - TARGET_FREQUENCY))
+    def measure(points):
+        found = parallel(*(lambda band=band, vctrl=vctrl: tank(corner, band, vctrl, name(band, vctrl), presets)
+                           for band, vctrl in points))
+        for (band, vctrl), result in zip(points, found):
+            log(f"tune band {band} vctrl {result.vctrl:.4f} V: {result.frequency / 1e9:.5f} GHz (run {name(band, vctrl)})")
+        return found
 
-    # Secant on vctrl, a bounded number of steps.
-    step = 0.1
-    gain = (at(band, mid + step) - at(band, mid - step)) / (2 * step)
+    low, high = measure([(code, mid) for code in PROBE_BANDS])
+    band, per_code = band_for({code: found.frequency for code, found in zip(PROBE_BANDS, (low, high))})
+
+    # The second vctrl lies where the plan's gain puts 3.2 GHz, at least 50 mV from vdd/2.
+    def second_control(frequency):
+        guess = mid - (frequency - TARGET_FREQUENCY) / GAIN_GUESS
+        if abs(guess - mid) < 0.05:
+            guess = mid + (0.05 if guess >= mid else -0.05)
+        return float(np.clip(guess, 0.3, corner.vdd - 0.3))
+
+    predicted = (low.frequency ** -2 + per_code * (band - PROBE_BANDS[0])) ** -0.5
+    found, second = measure([(band, mid), (band, second_control(predicted))])
+
+    # A band step is about f^3 / 2 of the change of 1/f^2, so past half of it a neighbour is nearer.
+    step = abs(per_code) * found.frequency ** 3 / 2
+    if abs(found.frequency - TARGET_FREQUENCY) > step / 2:
+        towards = int(np.sign(TARGET_FREQUENCY - found.frequency) * np.sign(-per_code))
+        neighbour = int(np.clip(band + towards, 0, 15))
+        near = measure([(neighbour, mid)])[0]
+        if abs(near.frequency - TARGET_FREQUENCY) < abs(found.frequency - TARGET_FREQUENCY):
+            band, found = neighbour, near
+            second = measure([(band, second_control(found.frequency))])[0]
+
+    gain = (second.frequency - found.frequency) / (second.vctrl - found.vctrl)
     if gain <= 0:
         raise RunError(f"K_VCO of band {band} is {gain / 1e6:.1f} MHz/V, not positive")
-    vctrl = mid
-    for _ in range(4):
-        error = at(band, vctrl) - TARGET_FREQUENCY
-        if abs(error) < 50e-6 * TARGET_FREQUENCY:
-            break
-        vctrl -= error / gain
+    vctrl = found.vctrl - (found.frequency - TARGET_FREQUENCY) / gain
     if not 0.3 <= vctrl <= corner.vdd - 0.3:
         raise RunError(f"3.2 GHz needs vctrl {vctrl:.3f} V in band {band}, outside the usable range")
-    return band, vctrl, gain
+    log(f"band {band}, vctrl {vctrl:.4f} V, K_VCO {gain / 1e6:.1f} MHz/V")
+    return Tuning(band, vctrl, gain, found)
 
 
 # THE CLOSED LOOP
 
-PREROLL = 150e-9                     # bias, sampler buffer tails and the varactors' mean charge settle
+PREROLL = 50e-9                      # from the slow nodes: the oscillator starts and vctrl's ripple settles
 FILTER_NODE = "zero"                 # the loop filter's node between R and C1
 OPEN_LOOP_PROBES = ("v(ref_in)", "v(xpll.sample_clock)", "v(xpll.pfd_reference)", "v(divided)",
-                    "v(xpll.sb_p)", "v(xpll.sb_n)", "v(vctrl)")
+                    "v(xpll.sb_p)", "v(xpll.sb_n)", "v(vctrl)", f"v(xpll.xlf.{FILTER_NODE})")
+FREQUENCY_TOLERANCE = 100e-6         # of the open loop against 3.2 GHz, below which no trim runs
+ACCEPTED_ERROR = 300e-6              # left after the trims
 
 
 def reference_edges(start, stop):
@@ -498,10 +687,12 @@ class Loop:
     logic: bool = True
     top: tuple = (ROOT / "spice/pll_analog.spice",)
     kick: tuple = tuple(KICK)
+    presets: dict = field(default_factory=dict)
 
     def initial(self):
-        """Loop filter charged to vctrl, and the push that starts the oscillator."""
+        """Loop filter charged to vctrl, the slow nodes, and the push that starts the oscillator."""
         return [("v(vctrl)", self.vctrl), (f"v(xpll.xlf.{FILTER_NODE})", self.vctrl),
+                *((f"v(xpll.{node})", value) for node, value in self.presets.items()),
                 *((f"v(xpll.{node})", value) for node, value in self.kick)]
 
     def run(self, title, name, edges, stop, probes, release=None, sspd_on=None):
@@ -509,14 +700,14 @@ class Loop:
         data = f"{name}.txt"
         text = deck(self.corner, title, body, transient(stop, data, probes), top=self.top, logic=self.logic,
                     initial=self.initial())
-        log = ngspice(text, self.corner.folder, name)
-        return self.corner.folder / data, cpu_seconds(log)
+        ngspice(text, self.corner.folder, name)
+        return self.corner.folder / data
 
     def open(self, name, preroll=PREROLL):
         """Both pumps off through the pre-roll: the times that alignment needs."""
         edges = reference_edges(2e-9, preroll)
-        data, cpu = self.run(f"open loop, band {self.band}", name, edges, edges[-1] + 3e-9, OPEN_LOOP_PROBES)
-        return waveforms(data, OPEN_LOOP_PROBES), edges, cpu
+        data = self.run(f"open loop, band {self.band}", name, edges, edges[-1] + 3e-9, OPEN_LOOP_PROBES)
+        return waveforms(data, OPEN_LOOP_PROBES), edges
 
     def closed(self, edges, later, stop, name, probes, sspd_on=None):
         """The pre-roll's reference edges, then the later ones, from the first of which the loop runs.
@@ -527,30 +718,62 @@ class Loop:
         the pulse moves no charge. The logic then enables the helper at the next falling edge.
         """
         release = later[0] + 2e-9
-        data, cpu = self.run(f"closed loop, band {self.band}", name, list(edges) + list(later), stop, probes,
-                             release=release, sspd_on=sspd_on)
-        return data, cpu
+        return self.run(f"closed loop, band {self.band}", name, list(edges) + list(later), stop, probes,
+                        release=release, sspd_on=sspd_on)
 
-    def settle_frequency(self, gain, log, tries=3):
-        """Open-loop runs over the pre-roll that trim vctrl until the oscillator of the whole loop is
-        within 100 ppm of 3.2 GHz; returns the last run, which alignment reads."""
-        for attempt in range(tries):
-            columns, edges, cpu = self.open(f"open_{attempt}")
-            found = open_frequency(columns)
-            log(f"open loop {attempt}: vctrl {self.vctrl:.4f} V gives {found / 1e9:.6f} GHz ({cpu:.0f} s)")
-            if abs(found - TARGET_FREQUENCY) < 100e-6 * TARGET_FREQUENCY:
-                return columns, edges
-            self.vctrl -= (found - TARGET_FREQUENCY) / gain
-        raise RunError(f"the open loop stays {found / TARGET_FREQUENCY - 1:+.2e} off 3.2 GHz after {tries} trims")
+    def settle_frequency(self, gain, log, shift=0.0, tolerance=FREQUENCY_TOLERANCE):
+        """One open-loop run over the pre-roll, and a trim of vctrl if the oscillator of the whole loop
+        would settle further than tolerance from 3.2 GHz; returns the last run, which alignment reads.
+
+        shift is the known difference between the whole loop's vctrl at 3.2 GHz and the tuning's, V.
+        A trim that leaves more than ACCEPTED_ERROR is followed by one more, on the gain between the two
+        runs. The frequency error left, which the helper must then pull in, is kept in
+        self.frequency_error (Hz, fast positive).
+        """
+        self.vctrl += shift
+        previous = None
+        for attempt in range(3):
+            self.aligned = f"open_{attempt}"
+            columns, edges = self.open(self.aligned)
+            found, vctrl = open_frequency(columns)
+            held = settled_control(columns)
+            settled = found + gain * (held - vctrl)
+            self.frequency_error = settled - TARGET_FREQUENCY
+            log(f"open loop {attempt}: preset {self.vctrl:.4f} V, {found / 1e9:.6f} GHz at vctrl {vctrl:.4f} V, "
+                f"{settled / 1e9:.6f} GHz once vctrl reaches C1 at {held:.4f} V, "
+                f"{self.frequency_error / TARGET_FREQUENCY * 1e6:+.1f} ppm (run {self.aligned})")
+            error = abs(self.frequency_error) / TARGET_FREQUENCY
+            if error < tolerance or (attempt == 1 and error <= ACCEPTED_ERROR) or attempt == 2:
+                break
+            # The second trim goes by the gain that the two runs show, where the tuning's was wrong.
+            step = gain
+            if previous is not None and held != previous[1]:
+                measured = (settled - previous[0]) / (held - previous[1])
+                if measured > 0:
+                    step = measured
+            previous = (settled, held)
+            self.vctrl -= self.frequency_error / step
+        if abs(self.frequency_error) > ACCEPTED_ERROR * TARGET_FREQUENCY:
+            raise RunError(f"the open loop stays {self.frequency_error / TARGET_FREQUENCY:+.2e} off 3.2 GHz "
+                           f"after {attempt} trims, more than the helper's silent pull-in allows")
+        return columns, edges
 
 
 def open_frequency(columns):
-    """Oscillator frequency over the last 30 ns of an open-loop run. The tank's amplitude and the
-    varactors' mean charge settle over the first 100 ns, and the frequency with them."""
+    """Oscillator frequency and mean vctrl over the last 30 ns of an open-loop run."""
     crossings = oscillator_crossings(columns)
     if len(crossings) == 0:
         raise RunError("the oscillator did not start in the open loop")
-    return frequency(crossings, crossings[-1] - 30e-9, crossings[-1])
+    end = crossings[-1]
+    time = columns["time"]
+    inside = (time >= end - 30e-9) & (time <= end)
+    return frequency(crossings, end - 30e-9, end), float(np.mean(columns["v(vctrl)"][inside]))
+
+
+def settled_control(columns):
+    """The voltage on C1 over the last reference period, where vctrl settles with the pumps off."""
+    time = columns["time"]
+    return float(np.mean(columns[f"v(xpll.xlf.{FILTER_NODE})"][time >= time[-1] - REFERENCE_PERIOD]))
 
 
 def pfd_residual(columns, vdd, start, end=np.inf):
@@ -573,3 +796,150 @@ def swing(columns, start):
     if len(difference) < 2:
         raise RunError("no output samples in the window")
     return float((difference.max() - difference.min()) / 2)
+
+
+def rising_time(columns, name, vdd, after):
+    """The first rising crossing of name through vdd/2 after the time after, or nan."""
+    found = rising_edges(columns, name, vdd)
+    found = found[found > after]
+    return float(found[0]) if len(found) else float("nan")
+
+
+# THE RELEASE PLAN
+
+# The logic enables the SSPD after 16 quiet cycles, at the 17th falling reference edge after the helper
+# request, so its first sample is the 17th sampling instant after release.
+ENABLE_CYCLES = 17
+RELEASE_STEPS = np.arange(20e-12, 61e-12, 5e-12)        # s from the SSPD's zero at enable, either sign
+PREFERRED_STEP = 30e-12
+SHORTEST_RUN = 0.5e-6
+LONGEST_RUN = 1.2e-6
+PLANNED_DRIFT = lockmeter.DRIFT_LIMIT / 2                # ppm over the meter's window
+PLANNED_FINAL = lockmeter.ZERO_BOUND / 4                 # ps from the zero at the end
+FREQUENCY_DOUBT = 10e-6                                  # of the open loop's settled frequency estimate
+
+
+@dataclass
+class Plan:
+    step: float                 # s, phase error from the zero at the SSPD's first sample
+    release: float              # s, sampled error at release, on the alignment's terms
+    duration: float             # s after release
+    drift: float                # ppm, predicted over the meter's window, worst of the frequency doubt
+    final: float                # ps, predicted last error from the zero
+
+
+def predicted_window(errors, cycles):
+    """Drift (ppm) and last error of a predicted track (ps, one a reference cycle from the SSPD's first
+    sample) that ends cycles after release, read as the lock meter reads its last 0.2 us."""
+    track = np.asarray(errors[:cycles - ENABLE_CYCLES], float)
+    instants = np.arange(len(track)) * REFERENCE_PERIOD
+    # Half a period more keeps the 21 instants of 0.2 us in the window against rounding.
+    final, _, drift = lockmeter.tail(instants, track, lockmeter.PHASE_WINDOW + REFERENCE_PERIOD / 2)
+    return drift, final
+
+
+def plan_release(linear, zero, frequency_error, ranges):
+    """The release error and run length at which the linear loop predicts the meter's settling.
+
+    The phase step and the frequency error that the SSPD takes over both load the slow closed-loop pole
+    (tau about 0.7 us), with opposite signs for a late step on a slow oscillator, so the step is
+    chosen with the run length. zero is in ps, frequency_error in Hz (fast positive), ranges the SSPD's
+    correct-sign range early and late of the zero, s. The helper is silent until the SSPD's enable, so
+    the release error is the step plus the drift of the frequency error over ENABLE_CYCLES.
+    """
+    cycles = np.arange(int(SHORTEST_RUN / REFERENCE_PERIOD), int(LONGEST_RUN / REFERENCE_PERIOD) + 1)
+    early, late = ranges
+    candidates = []
+    for step in np.concatenate([RELEASE_STEPS, -RELEASE_STEPS]):
+        if not -early / 2 <= step <= late / 2:
+            continue
+        tracks = [loop_model.phase_step(linear, cycles[-1] - ENABLE_CYCLES + 1, zero * 1e-12 + step,
+                                        frequency_error=frequency_error + doubt * TARGET_FREQUENCY,
+                                        zero=zero * 1e-12) * 1e12
+                  for doubt in (0.0, -FREQUENCY_DOUBT, FREQUENCY_DOUBT)]
+        for count in cycles:
+            windows = [predicted_window(track, count) for track in tracks]
+            drift = max(abs(found) for found, _ in windows)
+            final = windows[0][1] - zero
+            if drift <= PLANNED_DRIFT and abs(final) <= PLANNED_FINAL:
+                candidates.append((count, abs(step - PREFERRED_STEP), step, drift, final))
+                break
+    if not candidates:
+        raise RunError(f"no release step of {RELEASE_STEPS[0] * 1e12:.0f} to {RELEASE_STEPS[-1] * 1e12:.0f} ps "
+                       f"settles to {PLANNED_DRIFT:g} ppm within {LONGEST_RUN * 1e6:g} us in the linear loop "
+                       f"at {frequency_error / TARGET_FREQUENCY * 1e6:+.1f} ppm")
+    count, _, step, drift, final = min(candidates)
+    before = -frequency_error / TARGET_FREQUENCY * ENABLE_CYCLES * REFERENCE_PERIOD
+    return Plan(step, zero * 1e-12 + step - before, count * REFERENCE_PERIOD, drift, final)
+
+
+# THE WHOLE TRANSISTOR LOOP
+
+LOOP_PROBES = [PROBES[name] for name in (
+    "v(sample_clock)", "v(sb_p)", "v(sb_n)", "v(divided)", "v(up_out)", "v(dn_out)", "v(pfd_reference)",
+    "v(vctrl)", "v(sspd_enable)", "v(clk_out_p)", "v(clk_out_n)", "i(vdd)")] + ["v(xpll.tank_p)", "v(xpll.tank_n)"]
+RELEASE_TOLERANCE = 25e-6           # of the open loop against 3.2 GHz, beyond which the whole loop trims
+
+
+@dataclass
+class WholeLoop:
+    figures: dict
+    release: float              # s, start of the first aligned reference edge
+    enabled: float              # s, sspd_enable through vdd/2 after release, nan if never
+    phase: np.ndarray           # one row a reference cycle from release: s after release, sampled error at
+                                # the sampler buffer and at the tank, both in ps
+
+
+def whole_loop(corner, tuning, zero, presets, linear, ranges, shift=0.0, log=log, name="loop"):
+    """The whole transistor loop at the corner from a tuned band and vctrl.
+
+    zero is the SSPD's own zero at the corner in ps (oscillator crossing after the sampling instant),
+    linear the loop_model.Loop of the corner and ranges the SSPD's correct-sign range (early, late, s),
+    from which plan_release takes the release error and the run length. shift is the known offset of
+    the whole loop's vctrl at 3.2 GHz from the tuning's, V. The figures come from the last 20 cycles.
+    """
+    cpu = cpu_total()
+    kicked = startup_presets(corner, tuning.band, tuning.vctrl + shift, presets)
+    log(f"start-up kick: {', '.join(f'{node} {value:.4f} V' for node, value in kicked.items())} (run kick)")
+    loop = Loop(corner, tuning.band, tuning.vctrl, presets={**presets, **kicked})
+    columns, edges = loop.settle_frequency(tuning.gain, log, shift, RELEASE_TOLERANCE)
+    plan = plan_release(linear, zero, loop.frequency_error, ranges)
+    first, residual = alignment(columns, corner.vdd, edges, plan.release)
+    log(f"release at {first * 1e9:.3f} ns, {plan.release * 1e12:.1f} ps, so {plan.step * 1e12:+.0f} ps from the zero "
+        f"at the SSPD's enable; run {plan.duration * 1e6:.2f} us after release, for which the linear loop predicts "
+        f"{plan.drift:.2f} ppm over the last {lockmeter.PHASE_WINDOW * 1e6:g} us and {plan.final:+.2f} ps from the "
+        f"zero; open-loop PFD residual {residual * 1e12:.1f} ps (run {loop.aligned})")
+
+    stop = first + plan.duration
+    data = loop.closed(edges, reference_edges(first, stop), stop, name, LOOP_PROBES)
+    columns = waveforms(data, LOOP_PROBES)
+    window = stop - lockmeter.REFERENCE_CYCLES * REFERENCE_PERIOD
+    figures = lockmeter.assess(columns, corner.vdd, first, zero, release_error=plan.release * 1e12,
+                               supplies=["i(vdd)"], window=(window, stop), enable="v(sspd_enable)")
+    figures["pfd_residual_ps"] = pfd_residual(columns, corner.vdd, window) * 1e12
+    figures["output_swing_v"] = swing(columns, window)
+    figures["open_residual_ps"] = residual * 1e12
+    figures["band"] = tuning.band
+    figures["vctrl_start_v"] = loop.vctrl
+    figures["open_error_ppm"] = loop.frequency_error / TARGET_FREQUENCY * 1e6
+    figures["run_us"] = plan.duration * 1e6
+    figures["predicted_drift_ppm"] = plan.drift
+    figures["cpu_s"] = cpu_total() - cpu
+    log(f"loop figures from run {name} ({corner.name}, {plan.duration * 1e6:g} us after release), "
+        f"window {window * 1e6:.3f} to {stop * 1e6:.3f} us")
+
+    difference = columns["v(sb_p)"] - columns["v(sb_n)"]
+    instants, errors = lockmeter.sampled_phase_error(columns["time"], columns["v(sample_clock)"], difference,
+                                                     corner.vdd / 2)
+    instants, errors = lockmeter.phase_track(instants, errors, first, plan.release * 1e12)
+
+    # The sampler kicks the buffer's crossing back by up to 8 ps, so the tank's own phase comes too.
+    tank = lockmeter.crossings(columns["time"], columns["v(xpll.tank_p)"] - columns["v(xpll.tank_n)"], 0.0, rising=True)
+    nearest = tank[np.clip(np.searchsorted(tank, instants), 0, len(tank) - 1)]
+    before = tank[np.clip(np.searchsorted(tank, instants) - 1, 0, len(tank) - 1)]
+    nearest = np.where(np.abs(before - instants) < np.abs(nearest - instants), before, nearest)
+    at_tank = np.unwrap((nearest - instants) * 1e12, period=lockmeter.VCO_PERIOD)
+    at_tank += round((errors[0] - at_tank[0]) / lockmeter.VCO_PERIOD) * lockmeter.VCO_PERIOD
+
+    enabled = rising_time(columns, "v(sspd_enable)", corner.vdd, first)
+    return WholeLoop(figures, first, enabled, np.column_stack([instants - first, errors, at_tank]))

@@ -4,6 +4,8 @@ import sys
 
 import numpy as np
 
+import wrdata
+
 COLUMNS = ("time", "v(sample_clock)", "tank", "held", "pump", "v(sb_p)", "v(sb_n)", "v(enable)", "v(vctrl)",
            "v(tank_p)", "v(in_p)", "sspd_in", "v(precharge_check)", "v(vctrl_check)", "v(xlfc.zero)", "v(vmid_check)")
 SUPPLIES = {
@@ -12,7 +14,9 @@ SUPPLIES = {
     "i_sspd": "sspd",
     "i_loop_filter": "loop_filter",
 }
-LEVELS = ("low", "mid", "high")
+# Levels of the bench in their order: vctrl low, middle and high, then the smallest and the largest
+# tank at middle vctrl, then the phase stepped over the unstable zero.
+LEVELS = ("low", "mid", "high", "small", "large", "range")
 BAND = 5e-3  # precharge has settled once both filter nodes stay this close to vmid
 GUARD = 40e-12  # a tracked crossing closer than this to the sampling edge is bent by the switch turning off
 FIT = 35e-12  # the gains are slopes at the zero of cubics fitted over offsets this close to it
@@ -23,42 +27,13 @@ class BenchError(Exception):
 
 
 def read_waves(path):
-    """{column: array} from a wrdata file written with wr_vecnames and wr_singlescale."""
-    try:
-        with open(path) as handle:
-            names = handle.readline().split()
-            data = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
-    if data.shape[0] < 10 or data.shape[1] != len(names):
-        raise BenchError(f"{path}: {data.shape[0]} rows of {data.shape[1]} values under {len(names)} names")
-    waves = dict(zip(names, data.T))
-    missing = [name for name in COLUMNS + tuple(SUPPLIES) if name not in waves]
-    if missing:
-        raise BenchError(f"{path} lacks {', '.join(missing)}")
-    if np.any(np.diff(waves["time"]) <= 0):
-        raise BenchError(f"{path}: time does not rise")
-    return waves
-
-
-def crossings(time, value, level, rising):
-    """Times where value passes level in one direction, linearly interpolated."""
-    above = value > level
-    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    """The bench's columns from its wrdata file."""
+    return wrdata.read(path, COLUMNS + tuple(SUPPLIES), BenchError, least_rows=10)
 
 
 def resample(time, value, start, stop, points=400):
     grid = np.linspace(start, stop, points)
     return grid, np.interp(grid, time, value)
-
-
-def charge(time, value, start, stop):
-    inside = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[inside], [stop]))
-    v = np.interp(t, time, value)
-    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)))
 
 
 def slope_at(time, value, at, half=3e-12):
@@ -79,17 +54,20 @@ def capacitance(time, current, voltage, start, hz):
     return float(admittance.imag / (2 * np.pi * hz))
 
 
-def cycles(waves, start, vco_hz, vdd):
-    """One record for each sampling instant (falling edge of sample_clock) after start."""
+def cycles(waves, start, vco_hz, vdd, level_time, level_span):
+    """One record for each sampling instant (falling edge of sample_clock) after start, with the index of
+    the level it falls in, counted in level_span from level_time."""
     time = waves["time"]
     vco = 1.0 / vco_hz
-    instants = crossings(time, waves["v(sample_clock)"], vdd / 2, rising=False)
+    instants = wrdata.crossings(time, waves["v(sample_clock)"], vdd / 2, rising=False)
     if len(instants) < 3:
         raise BenchError("fewer than three sampling instants")
     reference = float(np.median(np.diff(instants)))
-    tank_rising = crossings(time, waves["tank"], 0.0, rising=True)
-    held_rising = crossings(time, waves["held"], 0.0, rising=True)
-    buffer_rising = crossings(time, waves["v(sb_p)"] - waves["v(sb_n)"], 0.0, rising=True)
+    if level_span < reference:
+        raise BenchError("a level is shorter than one reference period")
+    tank_rising = wrdata.crossings(time, waves["tank"], 0.0, rising=True)
+    held_rising = wrdata.crossings(time, waves["held"], 0.0, rising=True)
+    buffer_rising = wrdata.crossings(time, waves["v(sb_p)"] - waves["v(sb_n)"], 0.0, rising=True)
     records = []
     for instant in instants:
         if instant < start or instant + 0.9 * reference > time[-1]:
@@ -105,12 +83,16 @@ def cycles(waves, start, vco_hz, vdd):
         level = waves["v(vctrl)"][(time >= instant - reference) & (time <= instant + 0.9 * reference)]
         enable = waves["v(enable)"][(time >= instant - 0.1 * reference) & (time <= instant + 0.9 * reference)]
         hold = (instant + 0.5e-9, instant + 0.4 * reference)
+        track = (time >= instant - 0.4 * reference) & (time <= instant)
         records.append({
             "instant": instant,
+            "level": int(np.floor((instant - level_time) / level_span)),
+            "slot": int(np.floor(np.mod(instant - level_time, level_span) / reference)),
+            "amplitude": float(np.max(waves["tank"][track])) / 2,
             "offset": instant - near[0],
             "held": float(np.mean(resample(time, waves["held"], *hold)[1])),
             "current": float(np.mean(resample(time, waves["pump"], instant + 0.1 * reference, hold[1])[1])),
-            "charge": charge(time, waves["pump"], instant - 0.1 * reference, instant + 0.9 * reference),
+            "charge": wrdata.integral(time, waves["pump"], instant - 0.1 * reference, instant + 0.9 * reference),
             "slope": slope_at(time, waves["held"], tracked[-1]),
             "delay": output[0] - later[0],
             "vctrl": float(np.mean(level)),
@@ -186,8 +168,8 @@ def kick(waves, instant, reference):
 def precharge(waves, vdd):
     """Settling of an empty loop filter while precharge is high, its error, and the step when it is released."""
     time = waves["time"]
-    rises = crossings(time, waves["v(precharge_check)"], vdd / 2, rising=True)
-    falls = crossings(time, waves["v(precharge_check)"], vdd / 2, rising=False)
+    rises = wrdata.crossings(time, waves["v(precharge_check)"], vdd / 2, rising=True)
+    falls = wrdata.crossings(time, waves["v(precharge_check)"], vdd / 2, rising=False)
     if len(rises) == 0 or not np.any(falls > rises[0]):
         raise BenchError("precharge_check is not raised and released")
     rise, fall = rises[0], falls[falls > rises[0]][0]
@@ -211,38 +193,75 @@ def precharge(waves, vdd):
     }
 
 
-def measure(waves, start, vco_hz, vdd, tank_ohm):
-    """Figures for each vctrl level (plain names at the middle one), the buffer, the loads, precharge and supplies."""
-    records, reference = cycles(waves, start, vco_hz, vdd)
+def unstable_zero(offsets, averages, zero, period):
+    """The phase after the stable zero where the average current rises back through zero, from points
+    that lie between a quarter and three quarters of a period after it."""
+    after = np.mod(np.asarray(offsets, float) - zero, period)
+    order = np.argsort(after)
+    x, y = after[order], np.asarray(averages, float)[order]
+    if x[0] < period / 4 or x[-1] > 3 * period / 4:
+        raise BenchError("the range level reaches outside the half period about the unstable zero")
+    rises = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
+    falls = np.nonzero((y[:-1] > 0) & (y[1:] <= 0))[0]
+    if len(rises) != 1 or len(falls):
+        raise BenchError(f"the average current does not rise through zero exactly once from "
+                         f"{x[0] * 1e12:.0f} to {x[-1] * 1e12:.0f} ps after the zero")
+    i = rises[0]
+    return float(x[i] - y[i] * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
+
+
+def measure(waves, start, vco_hz, vdd, tank_ohm, level_time, level_span):
+    """Figures for each level (plain names at the middle one), the correct-sign range, the buffer, the
+    loads, precharge and supplies."""
+    records, reference = cycles(waves, start, vco_hz, vdd, level_time, level_span)
     levels = {}
-    for record in records:
-        if record["steady"]:
-            levels.setdefault(round(record["vctrl"], 2), []).append(record)
-    if len(levels) != 3:
-        raise BenchError(f"expected three vctrl levels, found {sorted(levels)}")
-    per_level = {name: level_figures(levels[key], reference, vco_hz) for name, key in zip(LEVELS, sorted(levels))}
+    for index, name in enumerate(LEVELS):
+        # The first sample of a level settles from the last one.
+        inside = [r for r in records if r["level"] == index and r["slot"] > 0 and r["steady"]]
+        if len(inside) < 3:
+            raise BenchError(f"level {name} holds {len(inside)} usable samples")
+        levels[name] = inside
+    vctrl = [np.mean([r["vctrl"] for r in levels[name]]) for name in ("low", "mid", "high")]
+    amplitude = [np.mean([r["amplitude"] for r in levels[name]]) for name in ("small", "mid", "large")]
+    if not (vctrl[0] + 0.1 < vctrl[1] < vctrl[2] - 0.1 and amplitude[0] < 0.9 * amplitude[1] < 0.81 * amplitude[2]):
+        raise BenchError("the levels do not step vctrl up from low to high and the tank up from small to large")
+    per_level = {name: level_figures(levels[name], reference, vco_hz) for name in LEVELS[:5]}
     figures = {}
     for name in ("slope_mv_per_ps", "held_slope_mv_per_ps", "kpd_ua_per_rad", "offset_ps", "gm_us", "tp_ratio"):
         figures[name] = per_level["mid"][name]
-        for level in ("low", "high"):
+        for level in ("low", "high", "small", "large"):
             figures[f"{name}_{level}"] = per_level[level][name]
-    kpds = [abs(per_level[level]["kpd_ua_per_rad"]) for level in LEVELS]
-    offsets = [per_level[level]["offset_ps"] for level in LEVELS]
+    kpds = [abs(per_level[level]["kpd_ua_per_rad"]) for level in ("low", "mid", "high")]
+    offsets = [per_level[level]["offset_ps"] for level in ("low", "mid", "high")]
     figures["kpd_spread_pct"] = (max(kpds) / min(kpds) - 1) * 100
     figures["offset_spread_ps"] = max(offsets) - min(offsets)
-    figures["disabled_charge_fc"] = max(per_level[level]["disabled_charge_fc"] for level in LEVELS)
-    figures["kick_charge_fc"] = max(kick(waves, per_level[level]["quiet_instant"], reference) for level in LEVELS) * 1e15
+    slopes = [per_level[level]["held_slope_mv_per_ps"] for level in ("small", "mid", "large")]
+    figures["slope_amplitude_spread_pct"] = (max(slopes) / min(slopes) - 1) * 100
+    for value, suffix in zip(amplitude, ("_small", "", "_large")):
+        figures[f"tank_amplitude_v{suffix}"] = float(value)
+    figures["disabled_charge_fc"] = max(per_level[level]["disabled_charge_fc"] for level in LEVELS[:5])
+    figures["kick_charge_fc"] = max(kick(waves, per_level[level]["quiet_instant"], reference)
+                                    for level in ("low", "mid", "high")) * 1e15
+
+    # The stable zero sits offset_ps after the tank crossing and sb_offset_ps after the buffer's.
+    figures["buffer_delay_ps"] = float(np.mean([r["delay"] for r in levels["mid"]])) * 1e12
+    figures["sb_offset_ps"] = figures["offset_ps"] - figures["buffer_delay_ps"]
+    period = 1.0 / vco_hz
+    ranged = [r for r in levels["range"] if r["enabled"]]
+    unstable = unstable_zero([r["offset"] for r in ranged], [r["charge"] / reference for r in ranged],
+                             figures["offset_ps"] * 1e-12, period)
+    figures["correct_sign_high_ps"] = unstable * 1e12
+    figures["correct_sign_low_ps"] = (unstable - period) * 1e12
 
     time = waves["time"]
-    steady = [r for r in records if r["steady"]]
-    figures["buffer_delay_ps"] = float(np.mean([r["delay"] for r in steady])) * 1e12
-    window = (steady[0]["instant"] + 1e-9, steady[0]["instant"] + 4e-9)
+    first = levels["mid"][0]["instant"]
+    window = (first + 1e-9, first + 4e-9)
     side_p, side_n = resample(time, waves["v(sb_p)"], *window)[1], resample(time, waves["v(sb_n)"], *window)[1]
     figures["buffer_cm_v"] = float(np.mean(side_p + side_n) / 2)
     figures["buffer_swing_v"] = float(np.ptp(side_p) / 2)
     figures["buffer_diff_peak_v"] = float(np.max(side_p - side_n))
     # The tank phase moves early in the track phase, so the track window keeps to its last quarter.
-    hold_start, track_start = steady[0]["instant"] + 1e-9, steady[0]["instant"] + 0.77 * reference
+    hold_start, track_start = first + 1e-9, first + 0.77 * reference
     tank_current = (waves["v(tank_p)"] - waves["v(in_p)"]) / tank_ohm
     figures["tank_load_ff"] = capacitance(time, tank_current, waves["v(in_p)"], hold_start, vco_hz) / 2 * 1e15
     figures["sspd_load_hold_ff"] = capacitance(time, waves["sspd_in"], waves["v(sb_p)"], hold_start, vco_hz) * 1e15
@@ -253,7 +272,7 @@ def measure(waves, start, vco_hz, vdd, tank_ohm):
     first = records[0]["instant"]
     last = first + reference * np.floor((time[-1] - first) / reference)
     for column, block in SUPPLIES.items():
-        current = charge(time, waves[column], first, last) / (last - first)
+        current = wrdata.integral(time, waves[column], first, last) / (last - first)
         figures[f"current_{block}_ua"] = current * 1e6
         figures[f"power_{block}_mw"] = current * vdd * 1e3
     return figures
@@ -266,9 +285,12 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--vco-hz", type=float, default=3.2e9)
     parser.add_argument("--tank-ohm", type=float, default=100.0)
+    parser.add_argument("--level-time", type=float, required=True, help="start of the first level, s")
+    parser.add_argument("--level-span", type=float, required=True, help="length of each level, s")
     args = parser.parse_args(argv)
     try:
-        figures = measure(read_waves(args.waves), args.start, args.vco_hz, args.vdd, args.tank_ohm)
+        figures = measure(read_waves(args.waves), args.start, args.vco_hz, args.vdd, args.tank_ohm,
+                          args.level_time, args.level_span)
     except BenchError as error:
         print(f"Error: sspd_measure: {error}")
         return 1

@@ -27,10 +27,11 @@ xdut vdd 0 tank_p tank_n vctrl band3 band2 band1 band0 ibias vco_core
 xfilter vctrl 0 cap_cmim w=31.6u l=31.6u m=1
 
 * TANK LOADS
-* Stand-ins for two sampler_buffer inputs and one output_buffer input (80 fF a side) and the
-* wire between blocks (20 fF a side). Replace them with the real blocks when those cells land.
-xload_p tank_p 0 cap_cmim w=7.25u l=7.25u m=1
-xload_n tank_n 0 cap_cmim w=7.25u l=7.25u m=1
+* Stand-ins for the inputs of both sampler buffers and the output buffer, 18 fF a side each as
+* their benches measure them, and the wire between blocks (20 fF a side). The vco bench runs the
+* real blocks.
+xload_p tank_p 0 cap_cmim w=5.9u l=5.9u m=1
+xload_n tank_n 0 cap_cmim w=5.9u l=5.9u m=1
 xwire_p tank_p 0 cparasitic C=20f
 xwire_n tank_n 0 cparasitic C=20f
 

@@ -2,33 +2,69 @@ Datasheet: 3.2 GHz sub-sampling PLL
 ===================================
 
 The macro multiplies a 100 MHz reference by 32 and drives a 3.2 GHz differential clock into the
-LPDDR5-6400 PHY. It runs from one 1.2 V ±5 % supply over a junction range of −40 to 105 °C. This
-release is the first loop: every analog block is a transistor schematic, no block is drawn, and the
-sequencer with its band search, the register block and the frequency counter are not built. The band
-code and the enables are therefore pins of the macro for now.
+LPDDR5-6400 PHY. It runs from one 1.2 V ±5 % supply over a junction range of −40 to 105 °C. In lock a
+sub-sampling phase detector alone holds the phase, and a frequency-locked helper with a 16-band search
+brings the oscillator into its capture range. Control logic on the reference clock sequences start-up,
+calibrates the band, hands the loop over, declares lock and watches the frequency. Every analog block is a
+transistor schematic in this release, and no block is drawn yet.
 
 Operation
 ---------
 
-After ``bias_enable`` rises, the bias, the tank and the sampler buffers settle within about 150 ns
-(schematic, loop bench at typical). The band is chosen so that 3.2 GHz falls near the middle of the
-usable vctrl range (0.30 V to vdd − 0.30 V). With ``precharge`` high the loop filter holds vctrl at
-vmid.
-
-The frequency-locked helper is enabled first (``fll_enable``). Its discriminator passes only the part
-of a PFD pulse longer than the dead zone, so the helper falls silent once the phase error is inside the
-sampler's correct-sign range of ±156 ps. The hand-over logic enables the SSPD pump after 16 reference
-cycles with no discriminator output, and turns it off at the first output. In lock the SSPD alone
-holds the phase, and the divider only feeds the helper.
-
-Pins
-----
+After reset the logic holds the bias off, both pumps off and vctrl at vmid. With ``CONTROL.enable`` set
+(its reset value) it starts by itself, and no bus access is needed.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 10 70
+   :widths: 8 14 78
 
-   * - pin
+   * - state
+     - name
+     - what happens
+   * - 0
+     - OFF
+     - reset, or enable low: bias off, precharge on, pumps off, clock gate shut, output off
+   * - 1
+     - BIAS
+     - bias on, gate open; waits at least 100 reference cycles and until the divided clock has run 16
+       cycles, at most 300 cycles
+   * - 2
+     - SEARCH
+     - vctrl held at vmid; four binary decisions on the band, then the nearer of two neighbours, each from
+       a gated count of 16 × wraps + end state − start state over 32 reference cycles
+   * - 3
+     - ACQUIRE
+     - helper on (its pump runs in this state only); the SSPD pump is enabled after 16 cycles with no
+       activity and turned off at the next
+   * - 4
+     - RELEASE
+     - after 500 helper cycles still active, the SSPD alone for 64 cycles, in the band found or forced
+       and after a loss of lock, never in a stepped band
+   * - 5
+     - STEP
+     - one band towards the kept count's sign, at most two steps, then back to ACQUIRE
+   * - 6
+     - LOCKED
+     - after 128 cycles with no activity, no loss of lock and the SSPD on; the helper's pump is off;
+       activity or loss of lock returns to ACQUIRE
+   * - 7
+     - FAIL
+     - ``cal_fail`` with its cause; pumps off, vctrl held, output off
+
+``out_enable`` rises at the first lock and stays up through a re-acquisition. In LOCKED the frequency
+monitor counts the divided clock over a sliding 1024-cycle window, evaluated every 128 cycles, and sets
+``frequency_error`` beyond 0.3 %. It keeps running after a loss of lock and after ``cal_fail``. A
+watchdog clocked by the divided clock sets ``reference_lost`` when the reference stops. Manual mode
+(``CONTROL.manual``) holds the sequencer and applies the band written to ``BAND``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 66
+
+   * - port
      - direction
      - function
    * - vdd, vss
@@ -36,53 +72,63 @@ Pins
      - 1.2 V ±5 %
    * - ref_in
      - in
-     - 100 MHz CMOS reference
-   * - band3 to band0
+     - 100 MHz CMOS reference; also the register port's clock
+   * - reset_n
      - in
-     - capacitor bank code, 16 bands of about 1 % each
-   * - bias_enable
+     - asynchronous reset, released through a synchroniser in each clock domain
+   * - psel, penable, pwrite, paddr[3:0], pwdata[31:0]
      - in
-     - powers the bias and every block fed from it
-   * - fll_enable
-     - in
-     - enables the helper's charge pump (from the hand-over logic)
-   * - sspd_enable
-     - in
-     - enables the SSPD pump (from the hand-over logic)
-   * - precharge
-     - in
-     - holds vctrl and C1 at vmid
-   * - gate
-     - in
-     - clock gate of the divide-by-16, for counting during the band search
-   * - lol_clear, activity_clear
-     - in
-     - clear the loss-of-lock and activity flops while the reference is low
-   * - out_enable
-     - in
-     - enables the output buffer
+     - APB-style register port on the reference clock
+   * - prdata[31:0], pready, pslverr
+     - out
+     - read data, always ready, error on a reserved bit, a band out of range or a write to COUNT
    * - clk_out_p, clk_out_n
      - out
      - 3.2 GHz CML clock into 200 fF a side
-   * - lol
+   * - locked, cal_fail, frequency_error, reference_lost
      - out
-     - loss of lock: set by any discriminator output beyond the shorter threshold
-   * - activity
-     - out
-     - set by any helper pump output; read by the hand-over logic
-   * - divided, state3 to state0
-     - out
-     - 100 MHz divided clock and the divide-by-16 state
+     - status, as in STATUS
    * - vctrl
      - analog
      - control voltage, for test
 
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 26 52
+
+   * - register
+     - offset
+     - bits
+     - function
+   * - CONTROL
+     - 0x0
+     - 0 enable (reset 1), 1 manual, 2 restart, 3 self-test enable (reset 1)
+     - start, manual band, restart of the sequence, frequency monitor
+   * - BAND
+     - 0x4
+     - 3:0 band (reset 8), 9:8 pump_gain (reset 2)
+     - band in manual mode; pump_gain is held for the bandwidth modes and drives no circuit in this
+       release
+   * - STATUS
+     - 0x8
+     - 0 locked, 1 lock_lost (W1C), 2 frequency_error (W1C), 3 cal_fail, 6:4 cause, 11:8 state,
+       12 bus_error (W1C), 13 reference_lost (W1C)
+     - cause 1 divided clock stopped, 2 counts still moving, 3 range cannot reach 3.2 GHz, 4 helper still
+       active after the band steps
+   * - COUNT
+     - 0xC
+     - 11:0 count, 15:12 band
+     - last count of the band search and its band, read only
+
 Performance
 -----------
 
-Figures are from schematic simulations in ngspice 45 at the typical corner (tt, 1.2 V, 27 °C) unless
-a corner is named. The README's table names the run of each figure, and ``signoff/pending`` lists what
-is not met or not measured yet.
+Figures are from schematic simulations in ngspice 45, and from the loop model fed by block benches, at
+the typical corner (tt, 1.2 V, 27 °C) unless a corner is named. The README's table names the run of each
+figure, and ``signoff/pending`` lists what is not met or not measured yet.
 
 .. list-table::
    :header-rows: 1
@@ -90,34 +136,45 @@ is not met or not measured yet.
 
    * - parameter
      - limit
-     - first loop
+     - this release
    * - output range covered, every corner
      - 3.12 to 3.28 GHz
-     - 2.80 to 3.67 GHz over the corners (vco bench)
+     - 2.81 to 3.68 GHz over the corners (vco bench)
    * - band overlap, every corner
      - at least 30 % of a step
-     - 108 % at the slow corner (vco bench)
+     - 104 % at the slow corner (vco bench)
    * - K_VCO in the locking band
      - none
-     - 96 to 186 MHz/V (vco bench)
+     - 109 to 152 MHz/V over the corners (vco and model benches)
    * - dead-zone half-width, every corner
      - 40 to 130 ps
-     - 69.5 to 94.3 ps (discriminator bench)
-   * - power at typical
+     - 73.1 to 98.3 ps (discriminator bench)
+   * - closed-loop bandwidth, every corner
+     - 2 to 5 MHz
+     - 2.80, 4.28 and 3.95 MHz at typical, slow and fast (model bench)
+   * - closed-loop peaking, every corner
+     - at most 1.5 dB
+     - 0.76, 0.60 and 0.72 dB (model bench)
+   * - lock from cold start, band search included
+     - at most 20 µs
+     - 8.71, 9.87 and 7.69 µs (model bench); 16.34 µs with one band step (logic bench)
+   * - frequency error flagged
+     - 0.5 % within 1024 cycles, no false flag
+     - 909 cycles, no false flag over 20,000 cycles (model bench)
+   * - power in lock at typical
      - at most 36 mW
-     - see the README's table (loop bench)
+     - 21.17 mW (loop bench)
    * - integrated jitter, 10 kHz to 50 MHz
      - at most 1.5 ps rms
      - not measured yet; the noise budget is not built
    * - reference spur
      - at most −40 dBc
      - not measured yet; the spur bench is not built
-   * - loop bandwidth and peaking
-     - 2 to 5 MHz, at most 1.5 dB
-     - not measured yet; the loop model is not built
-   * - lock from cold start
-     - at most 20 µs
-     - not measured yet; the band search is not built
+   * - lock on transistors
+     - locked at every corner
+     - met at slow; at typical and fast the phase ends 0.6 and 2.6 ps from the zero but still drifts
+       over the lock meter's 3 ppm (loop bench); ten reference cycles show the right count and sign at
+       every corner (ten_cycles bench); see the README
 
 Current by block
 ----------------

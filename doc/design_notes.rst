@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each note is a failure met while designing the first loop, with its cause and the fix. Figures are from
-schematic simulations of the named bench.
+Each note is a failure met while designing, with its cause and the fix. Figures are from schematic
+simulations of the named bench unless a note says model.
 
 Oscillator (vco_core, coil)
 ---------------------------
@@ -146,3 +146,267 @@ Logic and the loop benches
   −78 ps) and fired a runt every cycle, so the SSPD was never enabled. This is the same hang as above,
   and it stays open until the sequencer gives the hand-over a way out. The fast run of the next whole CI
   run parked the same way, at −63 ps.
+
+Loop benches after the first loop's review
+------------------------------------------
+
+- The typical loop run did not lock under the stricter meter: it ended 9.3 ps from the SSPD's zero but
+  drifting at −27 ppm (loop bench, schematic, 2026-12-23). The oscillator's frequency is still falling
+  when the 50 ns pre-roll ends. A 200 ns open run at the same preset read +131 ppm at 20 ns and −163 ppm
+  at 170 ns while vctrl sat on C1, so a node other than vctrl settles over 150 to 200 ns and moves the
+  oscillator by about 300 ppm, and the open-loop estimate was 150 ppm high. The node is the varactors'
+  bias network. A run of vco_core and the bias block alone (typical, band 1, vctrl 0.65 V, 300 ns,
+  2026-12-23) reads 3.000015 GHz at 20 ns and 2.999600 GHz at 270 ns (−138 ppm), while the mean of
+  var_b_p climbs from 1.1123 to 1.1183 V. The tank's start-up kicks the AC-coupled varactor gates
+  through their 1 pF couplings, and the 40 kΩ bias resistors bring them back with a time constant of
+  about 50 ns. Their operating-point values are already the settled ones, so an ``.ic`` of those values
+  does not help. A pre-roll of about 250 ns, a smaller bias resistance (which costs phase noise), or a
+  start that presets the tank's own state were the ways left.
+- The kick is now cancelled by starting each gate as far the other way. A 150 ns open run of the whole
+  loop at typical (the CI run's open-loop deck of the loop bench, band 8, vctrl 0.669 V, pumps off,
+  extended by hand, 2026-12-23) showed var_b 9.3 mV low and var_high 3.0 mV low 5 to 15 ns after
+  start-up, each coming back with about 60 ns, while the oscillator, corrected to a fixed vctrl, fell
+  from +30 to −185 ppm of 3.2 GHz between 10 and 130 ns. The kick adds to whatever a gate starts from
+  and both decay through the same RC, so the loop and ten-cycle benches now run the oscillator with
+  its loads for 80 ns at the loop's band and vctrl (run ``kick``, 137 CPU s at typical), extrapolate
+  each node's offset back to time zero from windows of whole periods, and start the node that far the
+  other way (var_b +11.0 and +12.1 mV, var_high +3.8 mV at typical). The same 150 ns run with those
+  presets holds −209 to −223 ppm from 30 to 130 ns.
+- At the slow corner the first ten-cycle run with these presets started var_b_n 16 mV high. Its offset
+  was −1.6 mV and heading past zero, and two windows read that as a fast tail and extrapolated it back
+  by a factor of ten. Three windows now must show one tail (no sign change, the two decay rates within
+  a factor of 1.5), or the node is left alone.
+- With the start-up presets (loop bench, schematic, signoff sim at each corner on 2026-12-23) the phase
+  held within 0.7 ps over the 170 ns between release and the SSPD's enable at typical, where it used to
+  drift, and the slow corner locked: 4.1 ps from the zero, drift 0.0 ppm, span 0.9 ps. Typical and
+  fast still read unlocked. Their phase ends 0.6 and 2.6 ps from the zero but is still moving at +7.0
+  and +4.1 ppm, because the SSPD's pull overshoots the zero (by 1.8 ps at typical) and comes back on the
+  filter's slow zero. The release plan takes the run's length (0.59 and 0.51 µs) from the linear loop,
+  which predicts −1.4 and +1.4 ppm there and differs from the transistors by 24 and 51 % on the step,
+  so the plan is too short where the model is off. A run of the plan's longest 1.2 µs, about twice the
+  CPU, is the next step.
+- The ten-cycle bench with the same presets (signoff sim on 2026-12-23) holds its ten locked cycles to
+  within 1.7 ps at every corner, where the slow corner's used to drift about −1.3 ps a cycle, and the
+  late and early steps move the filter 108 and 115 %, 74 and 128 %, and 80 and 88 % of the expected
+  move at typical, slow and fast, so sign_ok reads 1 at every corner (it read 49 % at slow in the CI
+  run).
+- The settling run at typical (settling bench, schematic, signoff sim on 2026-12-23) locked on the right
+  point from one VCO period and 500 ppm off. The helper went quiet and the SSPD was enabled 0.37 µs
+  after release, and the loop ended 5.3 ps from the zero with a drift of −0.3 ppm and a span of
+  0.25 ps, settled from 2.09 µs. The first loop's park at the dead-zone edge did not come back. The run
+  took 7,961 CPU s, 6,988 of them in its 3.05 µs closed run (2.3 CPU s a simulated ns on a lightly
+  loaded machine), so slow and fast were not run.
+- At the fast corner the first open run of the whole loop read −4316 ppm, because the oscillator
+  measurement's vctrl for 3.2 GHz was 0.11 V low and its K_VCO about 15 % below the loop's (127 against
+  148 MHz/V), and the one trim it allowed overshot to
+  +718 ppm, so the loop bench stopped (CI run, 2026-12-23). A trim that leaves more than 300 ppm is now
+  followed by a second on the gain between the two runs.
+- A frequency error at the SSPD's enable loads the slow pole far more than a phase step: in the linear
+  model 100 ppm leaves about 6 ppm of drift 0.8 µs later. The release plan therefore needs the
+  frequency within 25 ppm, and picks the step's sign that cancels the error's slow part.
+- ten_cycles' open run lost its operating point (ref_in went to NaN) once kit inverters on ref_in drove
+  the flop clears. The clears follow the reference source now.
+- Per-run CPU taken as the difference of the process's child CPU counted the runs of other threads once
+  the preparation ran in parallel. Each run reads its own process's CPU.
+- The behavioural oscillator saves little in the settling run. A time point costs about 23 ms there
+  against 26 ms in the whole loop, because the transistor blocks' error control, not the maximum step,
+  sets the step. A 20 ps maximum step saved 20 % and moved the sampled error by 2.5 ps, close to the
+  meter's 3 ps, so the step stays at 10 ps. The settling run costs about 3.5 CPU s a simulated ns, about
+  10,600 s for its 3 µs.
+
+Helper after the first loop's review
+------------------------------------
+
+- The old pump stored charge on its off switches: the source node sat near vdd and dumped its charge into
+  vctrl at turn-on. Each 100 µA source and sink is now steered into ``vbuf``, which a unity-gain buffer
+  holds at vctrl.
+- A PMOS drain on vctrl leaked about 13 pA per µm of width into its n-well at 105 °C (8 µm gave 105 pA,
+  the old 16 µm precharge switches 120 to 320 pA). The pump's PMOS switches sit in a well on ``vbuf``,
+  and the filter is precharged through one NMOS switch on C1 alone. The worst leak into vctrl is now
+  23.6 pA (fast corner, vctrl at vdd − 0.3 V, discriminator bench).
+- In the kit's models a device of more than about 16 µm a finger reads wrongly (a 32 µm single-finger
+  PMOS needed 0.62 V where 0.50 V was expected), which gave the buffer 5 to 12 mV of offset. Fingers
+  stay at 10 µm or less.
+- The first two-stage buffer had 26 to 46° of phase margin and rang for 10 ns after a pulse. A 6 kΩ rppd
+  in series with the Miller capacitor brings it to about 80°.
+- The steering switches conduct only below about 0.3 V of gate (PMOS) and above 0.8 V (NMOS), so with
+  symmetric complementary drive both were off together, and the source node charged up and dumped a
+  step. Each steering switch is now driven by a skewed inverter from its main switch's gate.
+- A make-before-break drive, the main switch's drive OR-ed with its delayed copy, added a charge of I
+  times the delay. It was dropped.
+- 1 fF of wire on each net doubled the delay of the five-stage complement chain (90 to 180 ps) and
+  moved the dead zone. The chain is now three stages of 1 µm / 0.75 µm, re-centred with the wire loads.
+- Current from the RC nodes slowed the gate's falling edge in proportion to the pulse width. The RC
+  loads now have a driver of their own.
+- With lighter gates the activity margin drifted from 3 ps at fast to 14 ps at slow. The activity path
+  uses the main path's cells, and its margin now spreads 5.3 to 9.8 ps.
+- The discriminator's output appears 30 to 60 ps wide just past its edge and grows 2 to 5 ps per ps of
+  skew before it settles to 1:1, because gate edges in this process take 30 to 40 ps. The charge beyond
+  each edge is therefore 3.8 to 6.0 times I·Δt at 10 ps. Larger gates with a separate RC driver, a
+  three-inverter output buffer and a NOR in place of the AND did not bring it within ±30 %; it stays
+  on the pending list.
+- At the slow corner the down side's steering inverter adds about 18 ps of dead width, so the pump alone
+  gives 49 % more charge than I·Δt there (PFD bench). Not fixed.
+- A run that stopped 0.7 ns after the later clock edge cut the slow corner's down pulse, and the dead
+  zone read 999. The bench now runs 1 ns past it, and its sweep stops only once all three thresholds are
+  bracketed.
+
+Oscillator and sampler buffer after the first loop's review
+------------------------------------------------------------
+
+- The held slope followed the tank amplitude (11.4, 8.7 and 13.0 mV/ps at typical, slow and fast), so
+  the loop gain did too. The sampler_buffer now limits in its first stage and slews a fixed current into
+  a 37 fF MIM load in its second, and the held slope reads 9.64, 8.65 and 9.87 mV/ps (sspd bench on the
+  real sampler_buffer, 2026-12-22).
+- The switched-capacitor reference of the new buffer needs about 300 ns to settle from its operating
+  point, longer than the old 150 ns pre-roll of the loop runs. Every loop run now starts from the slow
+  nodes preset by ``.ic`` from a quiet run of the same bench.
+- vctrl carried 37 to 46 mV at 6.4 GHz from the varactors. A 2 pF MIM on vctrl inside the core brings it
+  to 18, 11 and 28 mV (vco bench).
+- With the MIM load on the buffer the varactors' reach fell short at the slow corner. They are 60 µm
+  now, and each band reaches 2.37, 2.11 and 2.70 band steps with vctrl.
+- The vco bench ran on stand-in loads and an ideal bias, so its K_VCO missed the loop's. It now carries
+  both sampler_buffers, the CML divider and the output_buffer on the bias block, and takes 12 to 15 CPU
+  minutes a corner.
+- The collector peaks at 1.65, 1.48 and 1.84 V (conducting 1.43, 1.34 and 1.54 V) against BVCEO of
+  1.4 V. Amplitude regulation is not built, so the row stays on the pending list.
+- An SSPD measurement whose bench levels did not step vctrl and the tank as scheduled read a slope from
+  the wrong points. It now fails when the levels are not where the schedule puts them.
+- Each sample leaves about 16 % of its charge on the sampler's AC-coupled track node (200 fF, 50 kΩ), so
+  the first fine point after a large coarse step read half its settled value, and at the slow corner the
+  fitted slope took the wrong sign (model bench). The fine sweep samples each point twice and fits the
+  second.
+- At the fast corner the sampling instants fell 14 ps from where the pre-roll put them, and the fine
+  sweep missed the zero. It now aims by the coarse sweep's measured errors.
+- Sweeps that stopped half a step past a whole number of steps ended in "Timestep too small". They stop
+  on a whole number of steps.
+
+- Feed regulation alone cannot hold the collector under BVCEO at the fast corner. The replica-clamped
+  base keeps the core conducting for about half a cycle, so the conduction edge lies above vdd there
+  at any useful amplitude. Three attempts (vco bench and one-band runs, schematic, 2026-12-23): the feed
+  current alone reads about 1.36 V at the 0.29 V amplitude needed; a regulator with a Vbe-tap threshold
+  reads 1.37 to 1.38 V and lets the fast amplitude run 12 to 15 % above slow; a regulator with a
+  constant-gm threshold and 290 fF base coupling reads 1.367 V at fast and 1.308 V at slow, but the
+  coupling costs 1.7 % of frequency and the slow corner's top falls to 3.273 GHz against 3.28 GHz.
+  450 fF of coupling squegs. A cascode, a lower centre tap or a lower core supply are the ways left,
+  and each reaches outside vco_core. The regulator is kept off the product.
+- The vco bench's 5 ns runs start from the operating point, so with a regulator they measure start-up
+  and not the regulated amplitude. A regulator needs its node preset from run to run.
+- Its settling run counts 30 periods in 10 ns, which fails below 3.0 GHz at band 8. A slower core
+  needs a count of 25.
+
+Reference buffer alignment
+--------------------------
+
+- The PFD zero sat 35 ps from the sampler's lock point because of the sampling instant, not the pump's
+  offset. The ref_buffer now locks its replica edge to a replica of the sampling switch, driven from a
+  capacitive divider of 0.3 so that the replica track pair is the edge pair scaled and centred on vcm.
+  The alignment bench reads a PFD error of −10.0, −7.8 and −6.9 ps at typical, slow and fast with the
+  sampler on its zero (alignment bench, schematic, 2026-12-23).
+- The divider's upper capacitor was first sized against an assumed 66 fF on the track node. The
+  measured 47 fF asks for 20 fF.
+- In lock the leak pair and the pump's own offset leave about 20 mV on the replica's hold pair, which is
+  1 ps of edge.
+
+Loop model and block measurements
+---------------------------------
+
+- After the ref_buffer gained its vcm input, the model's SSPD deck still used the old ports, and every
+  model run failed there. It connects vcm now.
+- After C2 moved into vco_core, the oscillator deck's own stand-in for it counted C2 twice. Removed.
+- The agreement figure, divided by the error at release, read too high or too low once the release
+  error included the free drift up to the SSPD's enable. It divides by the error at the SSPD's first
+  sample.
+- The CPU of a block run was the difference of the process's child CPU before and after it, which also
+  counted runs in parallel threads. Each run now reads its own process's CPU.
+- At the slow corner the coarse sweep puts the SSPD zero 13 to 15 ps early, so all four fine points fall
+  before it and the fit extrapolates the last 1 to 2.5 ps. Ending the coarse sweep later moved the fast
+  slope by 6 % and still left slow off-centre, so it was reverted. The slope is good to about ±6 %, and
+  the bandwidth stays inside 2 to 5 MHz over that spread.
+- The typical held slope fell from 10.89 to 8.60 mV/ps after the ref_buffer alignment, because the zero
+  now sits about 13 ps before the steepest part of the held-voltage curve. The typical bandwidth is
+  2.80 MHz (model bench).
+
+Crossed corners
+---------------
+
+- The vco bench counts 30 periods in its settling window, so it cannot measure a band 8 below about
+  3.0 GHz. At fast transistors with slow passives and −40 °C it printed no figure. Band 1 at 0.30 V
+  (2.782 GHz) shows that tuning_low is met there. A longer window or fewer counted periods would lift
+  the limit.
+- The sspd bench found no operating point at slow and cold (gmin and source stepping fail at vmid).
+  With ``.options rshunt=1e12``, as the vco bench sets, it converges: 7.70 mV/ps held slope.
+- The activity margin follows the passives: 8 to 12 ps with slow passives, 0.5 to 5.6 ps with fast
+  ones. At slow transistors with fast passives it is 0.5 ps, so a helper there may park with its flop
+  set, and the release step is what hands it over. Not fixed.
+- The bands sit 0.35 % high with slow transistors and fast passives at 105 °C: band 0 starts at
+  3.131 GHz against at most 3.12. The top has 1.1 % to spare at the slow corner, so moving every band
+  down 0.5 % would meet both ends. Not fixed.
+
+
+Control logic
+-------------
+
+- The sequencer's fixed 1 µs bias wait was shorter than the bias start-up at the slow corner (1.07 µs)
+  plus the oscillator's 150 ns, so the first count timed out into cal_fail (model). The search now
+  waits for 16 cycles of the divided clock, up to 3 µs.
+- A frequency monitor that ran only in lock stopped as soon as a 0.5 % error set lol, and never flagged
+  it (model). It now runs while the clock is delivered.
+- Pins decoded from a multi-bit state could glitch the clock gate and add 1.6 GHz edges to a count.
+  Every sequencer pin is a flop, one cycle behind the state.
+- A testbench reset that starts low at time zero gives no falling edge, so the asynchronous resets never
+  fire and the divided-clock domain stays unknown. Every bench drives reset_n low after time zero.
+- In Icarus 13 a package function called in a port connection returns X, and ``ref`` task ports are not
+  supported. The logic uses a continuous assignment and waits on pins picked through an enum.
+- The helper's pump stayed enabled in lock, so a stopped reference left dn high and fll_pump sank
+  100 µA for the 300 to 340 ns the watchdog needs. C1 fell 185 mV (logic bench, model, typical). The
+  helper's pump now runs in ACQUIRE only, gated after the hand-over, and a loss of lock returns to
+  ACQUIRE, which turns it back on.
+- The SSPD-alone release was repeated in every stepped band, so a failed band cost 756 cycles and two
+  steps took about 23 µs. The release now runs only in the band found or forced, and after a loss of
+  lock. One step locks in 16.34 µs (logic bench, band_step case). Two steps still take 20.73 µs in a
+  variant of that case that was not kept.
+- A guard in the bench's reference generator that forced the next rise half a period after the fall
+  fired every cycle, because the fall is taken 1 ps late, and stretched the period to 10.001 ns. It now
+  acts only when the next edge is already past.
+
+Real-number models
+------------------
+
+- With a pump that moves I·Δt, the first cold start with a leak handed over during a cycle slip, so the
+  helper never parked and the case passed even with the first loop's activity threshold. The case now
+  presets the park (200 kHz on C1, PFD error 1 ps beyond the edge) and fails with the old threshold.
+- The first park took the last divided edge from before the search windows, 2.5 ns off. It now waits
+  for two divided edges in acquisition.
+- In Icarus 13 ``$realtime`` is wrong inside a package and ``$isunknown`` of a concatenation always
+  returns 1; ``parameter`` is a keyword, string ``getc`` and package-scoped task calls are not supported,
+  and a string ``case`` statement miscompiles. The models avoid each.
+
+CI time
+-------
+
+- The whole CI run does not end within CI's 120 minutes on these circuits: the CI run of 2026-12-23 was
+  stopped after two hours in its three settling runs. Its decks were timed by hand on 2026-12-23, one
+  core a run, over their first 20 ns at typical. The whole transistor loop takes 219 time points a
+  simulated ns at its 5 ps step and 3.4 Newton iterations a point, and spends 88 % of its time
+  evaluating devices: 4.8 CPU s a ns. It holds 663 MOSFETs and 6 HBTs, and one evaluation of a
+  MOSFET (the kit's PSP 103 through OSDI) costs 8 to 11 µs. The settling run, with the fitted
+  oscillator and dividers, takes 150 time points a ns and 3.1 CPU s a ns, or 2.8 with 439 MOSFETs
+  once the replica sampler buffer and the output buffer are left out (they drive nothing there, and
+  their load on the tank is in the fit).
+- The settling run needs about 3 µs. In the real-number model with the typical parameters of that CI
+  run (phase-step case started one VCO period off, with no frequency error and with +500 ppm, model),
+  the SSPD is enabled 0.67 and 0.45 µs after release, and the lock meter's window (20 sampled errors
+  within 3 ps, a drift under 3 ppm, within 10 ps of the zero) is first met 2.69 and 2.87 µs after
+  release. The slow part is the filter's zero (R·C1 = 0.8 µs) unwinding the charge that the helper left
+  on C1. At 2.8 CPU s a ns the run costs about 8,400 CPU s at typical, more than CI's whole limit of
+  7,200 s, before its preparation of about 1,300 s. The whole settling run at typical, made later that
+  day on a lightly loaded machine, took 7,961 CPU s, 6,988 of them in its 3.05 µs closed run.
+- The filter's zero cannot take much of this. In the same model, C1 of 60, 40 and 30 pF in place of
+  80 pF brings the meter to 2.4, 1.6 to 1.95 and 1.35 to 1.55 µs, but the linear model's peaking at
+  typical (the CI run's block figures) rises from 0.76 to 1.00, 1.46 and 1.92 dB against the limit of
+  1.5 dB.
+- The plan's budget of 10 to 15 minutes for the 3 µs settling run needs about 0.25 CPU s a ns. At the
+  measured cost of an evaluation, 3.3 iterations and 150 time points a ns, that is about 45 MOSFETs;
+  the plan's 230 devices for the whole loop (about 170 in the settling run) would still take about
+  45 minutes a corner.

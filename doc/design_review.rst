@@ -40,8 +40,9 @@ severity, the fix we made or the reason for none, and the run or test that cover
        bands off.
      - blocks lock
      - The divider brings out its four stage outputs and a clock gate, for 512 counts a window. The
-       band search itself is not built yet.
-     - not built yet (band search in the logic, model cases)
+       band search makes four binary decisions and then takes the nearer of two neighbours.
+     - band search testbench (``tests/rtl``); logic bench cases cold start and a search started from
+       every divider state (``logic_bench`` row)
    * - R5
      - Just outside the dead zone the discriminator output is narrower than a flop needs, so it moves
        charge and leaves lol_flop clear.
@@ -51,8 +52,10 @@ severity, the fix we made or the reason for none, and the run or test that cover
    * - R6
      - A stopped divided clock hangs the sequencer, and counter flops stay unknown.
      - misses logic_bench
-     - Count time-outs and an asynchronous reset in the divided-clock domain.
-     - not built yet (sequencer)
+     - Count time-outs, an asynchronous reset in the divided-clock domain released through its own
+       synchroniser, and a reference watchdog clocked by the divided clock.
+     - logic bench cases with the divided clock stopped in search and in lock; the reference
+       watchdog's testbench (``tests/rtl``); ``logic_reset`` (Icarus)
    * - R7
      - The sampled slope follows T/(R·C) of the bias, and a band-indexed pump code turns the band shift
        into a gain error of up to ×2.4 at the crossings.
@@ -64,8 +67,9 @@ severity, the fix we made or the reason for none, and the run or test that cover
      - A 1 µs whole-loop run cannot show settling, because a pole near 0.22 MHz carries a tenth of the
        step.
      - margin, CI time
-     - The loop bench runs 1.2 µs after release and logs its CPU time. The settling and ten_cycles
-       runs stand at every corner.
+     - The settling and ten_cycles runs stand at every corner. The loop bench's release error and run
+       length are chosen from the linear loop model so that the slow pole's drift over the lock window is
+       at most half the lock meter's bound (see F1 and F3).
      - loop bench (``cpu_s``), settling and ten_cycles rows
    * - R9
      - The output buffer swing falls to 0.34 V at −40 °C with a PTAT bias.
@@ -78,10 +82,10 @@ severity, the fix we made or the reason for none, and the run or test that cover
        the loop hangs, in lock after a supply step or at cold start.
      - blocks lock
      - The hand-over reads the activity flop, set by ``up_out`` or ``dn_out`` through the same gates as
-       the pump. lol_flop only reports loss of lock. The 500-cycle band step will read the activity
-       flop too, as the sequencer's description in the pending list says.
+       the pump. lol_flop only reports loss of lock. The 500-cycle band step reads the activity
+       flop too.
      - RTL testbench case "a loss-of-lock output alone leaves the SSPD on"; ``lol_missed`` of the
-       discriminator bench; the model with both thresholds is not built yet
+       discriminator bench; the real-number discriminator model with both thresholds
    * - S2
      - A band chosen at one end of the junction range has no reach left for drift to the other end. The
        coil's resistance alone (Q from 13.5 at −40 °C to 7.7 at 105 °C) moves the resonance by about
@@ -104,4 +108,180 @@ severity, the fix we made or the reason for none, and the run or test that cover
      - blocks lock
      - The count is 16 × wraps + end state − start state, the counted edge being the wrap from 15 to 0.
        The rule stands in the tspc_divider schematic and in the sequencer's description.
-     - not built yet (band search in the logic and the divider model); on the pending list
+     - logic bench case with a search started from every divider state; the planted logic fault
+       ``band_count_start_state_dropped`` must fail ``logic_bench``
+
+Review of the first loop
+------------------------
+
+A second review read the first loop's netlists and waveforms and measured the blocks with decks of its
+own. Its findings F1 to F9 follow, each with the fix and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - ``locked`` passed a loop that never locked: one that stays at its +60 ps release error and drifts
+       5 to 14 ppm, or one still on the slow pole's tail.
+     - serious
+     - Locked also needs the phase to have moved at least half the release error towards the SSPD's
+       zero, the final error within a stated bound of the zero that the bench's own SSPD run measures at
+       that corner, and a fitted drift under 3 ppm over the lock window.
+     - ``tests/test_lockmeter.py`` (a dead loop at 10 ppm and a steady +140 ps read unlocked);
+       ``lock_typical`` and ``lock_corners``. With the oscillator's start-up kick cancelled, the slow
+       corner locks under the stricter meter, and typical and fast end 0.6 and 2.6 ps from the zero but
+       drift +7.0 and +4.1 ppm on the filter's slow tail after the runs that the linear loop planned
+       (loop bench, schematic, signoff sim, 2026-12-23); on the pending list
+   * - F2
+     - Settling failed at every corner. The activity flop set on runts that move no charge while the
+       filter's resistor held the phase at the dead-zone edge, and idle leakage into vctrl (up to 630 pA
+       at slow) kept it there.
+     - serious
+     - An activity path of its own sets the flop 5.3 to 9.8 ps past the edge where the pump moves charge.
+       fll_pump steers its off current into a node held at vctrl, and the filter is precharged through
+       one NMOS switch on C1, so the worst leak is 23.6 pA. The sequencer adds an SSPD-alone release
+       step after 500 active helper cycles.
+     - own rows ``activity_margin``, ``activity_early``, ``vco_period_caught`` and ``idle_leak``
+       (discriminator bench); logic bench cases with a parked helper and a steady leak; the ``settling``
+       row, met at typical (the SSPD enabled 0.37 µs after release, locked on the right point;
+       signoff sim, schematic, 2026-12-23) and not run at slow and fast, because one run costs about
+       8,000 CPU s (see F3)
+   * - F3
+     - CI took 110 of its 120 minutes, and the next whole run was stopped by the limit.
+     - serious
+     - Block benches that no row reads left ``signoff run`` for ``make blocks``. The loop benches tune
+       from one oscillator table with at most one trim, run their preparation in parallel, preset the
+       slow nodes by ``.ic`` from their own quiet run, and choose the closed run's length from the linear
+       model. The loss-of-lock sweep runs once a corner. signoff starts the runs in the order of the
+       locked rows, so the long benches start after the vco, model and discriminator runs. The
+       settling run leaves out the replica sampler buffer and the output buffer, which drive nothing
+       there. Not met: the whole run needs about 55,000 CPU s (the whole loop costs 4.8 to 8 CPU s a
+       simulated ns, the settling run 2.8 to 3.5), more than 8 cores give in 120 minutes. The settling
+       run alone needs about 3 µs before the lock meter is met (real-number model, started one VCO
+       period off), and its run at typical took 7,961 CPU s, more than CI's limit for the whole run;
+       see "CI time" in the design notes.
+     - ``cpu_s`` of every bench and the run time in the README; ``ci_time`` on the pending list
+   * - F4
+     - The sampled slope followed the tank amplitude (11.4, 8.7 and 13.0 mV/ps), so the bandwidth was
+       about 4.0, 2.6 and 5.4 MHz and fast missed 5 MHz.
+     - serious
+     - The sampler_buffer limits in its first stage and slews into a MIM load in its second. The held
+       slope is 9.64, 8.65 and 9.87 mV/ps.
+     - ``bandwidth`` and ``peaking`` from the model bench at every corner
+   * - F5
+     - The PFD zero sat 35 ps from the sampler's lock point because of the sampling instant.
+     - margin
+     - The ref_buffer locks its replica edge to a replica of the sampling switch. The alignment bench
+       reads −10.0, −7.8 and −6.9 ps with the sampler on its zero.
+     - own row ``pfd_residual`` on the whole loop after settling (``loop.pfd_residual_ps``): −12.2,
+       +0.2 and −8.5 ps at typical, slow and fast (loop bench, schematic, signoff sim, 2026-12-23)
+   * - F6
+     - fll_pump moved charge stored on its switch nodes (1 fC/ps up, a 26 fC step down).
+     - margin
+     - The off current is steered into a node held at vctrl. The charge 10 ps past each edge is still 3.8
+       to 6.0 times I·Δt, because the discriminator's output is 30 to 60 ps wide just past its edge.
+     - own row ``pump_charge`` (±30 %), unmet and on the pending list after three recorded attempts
+   * - F7
+     - The dead zone moved over 10 ps with 6 to 8 fF on the discriminator's gate nodes.
+     - margin
+     - Estimated wire loads on every inner net of the delay paths; the complement chain re-centred with
+       them.
+     - ``dead_zone`` rows with the wire loads; the planted fault ``discriminator_main_delay_cap_dropped``
+   * - F8
+     - The collector peaked at 1.83 V at fast, above BVCEO, and vctrl carried 37 to 46 mV at 6.4 GHz.
+     - margin
+     - 2 pF of MIM on vctrl inside the core (18, 11 and 28 mV left). The vco bench prints the collector
+       voltage while conducting and Vcb against the kit's limits. Amplitude regulation on the feed was
+       tried three times (best 1.367 V at fast, with the slow corner's top at 3.273 GHz) and is not in
+       the product.
+     - own rows ``collector_stress`` (unmet at typical and fast, pending) and ``collector_base``
+   * - F9
+     - Stand-in loads and an ideal bias in the vco bench, a bisection that never probed 0 to 64 ps, a sign
+       check with no minimum step, figures without their run, unused behavioural files, a Makefile loop
+       that passed with no configuration and an apt step that skipped silently.
+     - minor
+     - The vco bench carries the real loads and bias; the discriminator scans from 0 ps before it
+       bisects; ``sign_ok`` needs half the move that the SSPD's measured gain predicts; every figure
+       names its run; the behavioural files are gone; both the Makefile and ``.ci/run`` fail loudly.
+     - vco and discriminator benches; ``tests/test_ten_cycles.py``; the README's table
+
+Review of the changes made while building
+-----------------------------------------
+
+Several changes were made to the plan while the blocks and the logic were built: the SSPD-alone release
+step, the bias wait on the divided clock, the early cal_fail, the frequency monitor after lock, the
+reference watchdog, the activity path, the steered pump, the limiting sampler_buffer, the replica
+alignment of the ref_buffer and the vctrl capacitor in the core. A reviewer who had no part in them read
+the specification, the plan, the schematics' notes, the logic and the model, and worked the cases by
+hand and with numpy and the project's own linear model. No circuit simulation was run for the review.
+The reviewer found the release step, the bias wait, the early cal_fail, the monitor, out_enable, the
+watchdog's trip, the activity and loss-of-lock thresholds at the nominal corners, the steered pump, the
+precharge switch, the sampler_buffer and the ref_buffer replica sound, with the reasons kept in the
+review's notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The 2 pF on vctrl inside the core and the filter's own 1.5 pF made C2 about 4.0 pF (typical) and
+       4.3 pF (slow), so the filter pole sat at 3.5 to 4.2 MHz beside the bandwidth. Peaking at slow read
+       1.38 dB at the lock point and about 1.58 dB at the band's steeper K_VCO.
+     - misses peaking
+     - The filter's own C2 is removed. C2 is the core's MIM with the varactors and the wire, about
+       2.5 pF, and the pole moves near 6.5 MHz.
+     - ``peaking`` and ``bandwidth`` rows (model bench, filter measured with every block on vctrl)
+   * - V2
+     - The collector peaks at 1.65, 1.48 and 1.84 V against the model card's vce_max of 1.6 V and BVCEO
+       of 1.4 V, and bands above the locking one swing further during the search.
+     - kit limit
+     - Not built. Three recorded attempts of feed regulation (design notes) reach 1.367 V at fast at
+       best, and cost the slow corner's top frequency. The review's other way, npn13G2v with its higher
+       limit, is not tried.
+     - own rows ``collector_stress`` and ``collector_base``
+   * - V3
+     - The helper's pump stays enabled in lock. A stopped reference leaves dn high, and fll_pump sinks
+       100 µA for the 280 to 340 ns the watchdog takes, so C1 loses about 166 mV at typical.
+     - fault end state
+     - The sequencer's helper_pump pin, high in ACQUIRE only, gates fll_enable after the hand-over. Any
+       activity or loss of lock in lock returns to ACQUIRE, and the pump is back within two cycles.
+     - logic bench case ``reference_lost_in_lock`` (stopped low and high: lost after 326 and 331 ns, C1
+       moves 0.000 mV, relock 4.34 µs after the reference returns; 185 mV with the old gating); sequencer
+       and pll_control testbenches
+   * - V4
+     - The release step makes each failed band cost 756 cycles instead of 532, so two band steps take
+       about 24 µs against the 20 µs lock time.
+     - margin
+     - The release runs only in the band found or forced, and after a loss of lock, so a stepped band
+       costs 532 cycles. One step locks in 16.34 µs. Two steps take 20.73 µs in a model case that was not
+       kept, so lock within 20 µs holds for one band step and stays open for two.
+     - logic bench case ``band_step`` (one step, 16.34 µs); sequencer testbench; two steps on the pending
+       list
+   * - V5
+     - The loss-of-lock and activity thresholds are checked at the nominal corners only. If their paths
+       mismatch independently, the 12 to 14 ps spacing may close on 0.5 to 6 % of dies (estimate from the
+       dead zone's spread over 10 seeds).
+     - margin (estimate)
+     - No circuit change yet. On the ten fixed seeds at typical no spacing closes, but the activity
+       margin of seed 3 with the feedback leading is 0.34 to 0.39 ps, and the least loss-of-lock margin
+       is 3.28 ps (seed 8). A normal fit gives about 2.7 % of dies with a closed spacing (make
+       thresholds, schematic, 2026-12-23). Mismatch at slow and fast is not run.
+     - ``make thresholds`` (outside CI) and doc/thresholds.rst; open, on the pending list
+   * - V6
+     - At the slow corner the model bench's oscillator table gives 1.90 to 2.03 band steps of reach, and
+       3.2 GHz falls exactly between bands 12 and 13, so a band found hot has about 12 mV left when cold.
+     - margin
+     - None yet. The vco bench reads the least reach as 2.11 steps at slow on its own sweep, and the
+       band_drift margin as 157 mV on the current oscillator. The decision-boundary case is not run.
+     - own rows ``band_reach`` and ``band_drift``; the boundary case is on the pending list

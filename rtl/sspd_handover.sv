@@ -7,7 +7,9 @@ module sspd_handover #(
     input  logic reference,
     input  logic reset_n,
     input  logic activity,
-    input  logic lol,
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  logic lol,                       // kept in the port list of the co-simulation
+    /* verilator lint_on UNUSEDSIGNAL */
     input  logic helper_enable_request,
     output logic fll_enable,
     output logic sspd_enable,
@@ -15,7 +17,9 @@ module sspd_handover #(
     output logic lol_clear
 );
 
-    logic [$clog2(QUIET_CYCLES)-1:0] quiet_count;
+    localparam int COUNT_WIDTH = $clog2(QUIET_CYCLES);
+
+    logic [COUNT_WIDTH-1:0] quiet_count;
 
     // FLOP CLEARS
     // A dn_out pulse can begin while the clears are still high. It ends after pfd_reference rises, which
@@ -38,7 +42,7 @@ module sspd_handover #(
             if (!fll_enable || !helper_enable_request || activity) begin
                 sspd_enable <= 1'b0;
                 quiet_count <= '0;
-            end else if (quiet_count == QUIET_CYCLES - 1) begin
+            end else if (quiet_count == COUNT_WIDTH'(QUIET_CYCLES - 1)) begin
                 sspd_enable <= 1'b1;
             end else begin
                 quiet_count <= quiet_count + 1'b1;

@@ -20,12 +20,12 @@ xc2c   vdd vss div_i_p div_i_n clock_1g6 ibias_c2c cml_to_cmos
 xtspc  vdd vss clock_1g6 gate divided state3 state2 state1 state0 tspc_divider
 
 * FREQUENCY-LOCKED HELPER
-xref   vdd vss ref_in sample_clock pfd_reference ibias_ref ref_buffer
+xref   vdd vss ref_in sample_clock pfd_reference ibias_ref vcm ref_buffer
 xpfd   vdd vss pfd_reference divided up dn pfd
-xdisc  vdd vss up dn up_out dn_out lol_up lol_dn discriminator
+xdisc  vdd vss up dn up_out dn_out lol_up lol_dn act_up act_dn discriminator
 xfll   vdd vss up_out dn_out fll_enable vctrl ibias_fll fll_pump
 xlol   vdd vss lol_up lol_dn lol_clear lol lol_flop
-xact   vdd vss up_out dn_out activity_clear activity lol_flop
+xact   vdd vss act_up act_dn activity_clear activity lol_flop
 
 * BIAS
 xbias  vdd vss bias_enable vmid vcm ibias_vco ibias_sb ibias_sbr ibias_sspd ibias_div ibias_c2c
@@ -33,9 +33,9 @@ xbias  vdd vss bias_enable vmid vcm ibias_vco ibias_sb ibias_sbr ibias_sspd ibia
 
 * WIRE LOADS
 * Estimated from the floorplan: the tank and the bias lines run across the macro, the rest are local.
-* The divider, its converter and the retiming flop abut, and ref_buffer's replica holds the load of
-* divided (5 fF and one logic clock buffer), so those nets get no more here. The Q outputs carry the
-* input of the later quadrature converter as wire.
+* The divider, its converter and the retiming flop abut, so those nets get no more here. ref_buffer's
+* replica holds the logic clock buffer on divided, and pfd_reference runs to the PFD as divided does.
+* The Q outputs carry the input of the later quadrature converter as wire.
 xw_tank_p   tank_p vss cparasitic c=20f
 xw_tank_n   tank_n vss cparasitic c=20f
 xw_sb_p     sb_p vss cparasitic c=4f
@@ -53,6 +53,8 @@ xw_up_out   up_out vss cparasitic c=5f
 xw_dn_out   dn_out vss cparasitic c=5f
 xw_lol_up   lol_up vss cparasitic c=3f
 xw_lol_dn   lol_dn vss cparasitic c=3f
+xw_act_up   act_up vss cparasitic c=3f
+xw_act_dn   act_dn vss cparasitic c=3f
 xw_vctrl    vctrl vss cparasitic c=20f
 xw_vmid     vmid vss cparasitic c=20f
 xw_vcm      vcm vss cparasitic c=20f

@@ -138,10 +138,17 @@ def test_band_outside_the_code_fails():
         "rband0 band0 high 2k", "rband1 band1 0 2k", "rband2 band2 high 2k", "rband3 band3 0 2k"]
 
 
-def test_cpu_time_is_read_and_its_absence_fails():
-    assert pllrun.cpu_seconds("Transient time = 12.5\nTransient time = 1.5\n") == 14.0
-    with pytest.raises(pllrun.RunError):
-        pllrun.cpu_seconds("no analysis here")
+def test_every_run_enters_the_ledger_and_a_failed_one_raises(tmp_path, monkeypatch):
+    monkeypatch.setattr(pllrun, "LEDGER", [])
+    deck = "rc\nv1 a 0 pulse(0 1 0 1n 1n 50n 100n)\nr1 a b 1k\nc1 b 0 1p\n.control\ntran 1n 2u\n.endc\n.end\n"
+    pllrun.ngspice(deck, tmp_path, "first")
+    pllrun.ngspice(deck, tmp_path, "second")
+    assert [name for name, _ in pllrun.LEDGER] == ["first", "second"]
+    assert all(cpu >= 0 for _, cpu in pllrun.LEDGER)
+    assert pllrun.cpu_total() == pytest.approx(sum(cpu for _, cpu in pllrun.LEDGER))
+    with pytest.raises(pllrun.RunError, match="broken"):
+        pllrun.ngspice("broken\nv1 a 0 1\nm1 a a 0 0 nomodel\n.control\ntran 1n 10n\n.endc\n.end\n", tmp_path, "broken")
+    assert [name for name, _ in pllrun.LEDGER] == ["first", "second", "broken"]
 
 
 def test_pfd_residual_window_ends():
@@ -155,31 +162,314 @@ def test_pfd_residual_window_ends():
 
 
 def test_open_frequency_reads_the_last_30_ns():
-    # 3.19 GHz for the first 100 ns, then 3.21 GHz: only the settled part counts
+    # 3.19 GHz for the first 100 ns, then 3.21 GHz: only the settled part counts, and vctrl with it
     time = np.arange(0, 150e-9, 2e-12)
     phase = np.where(time < 100e-9, 3.19e9 * time, 3.19e9 * 100e-9 + 3.21e9 * (time - 100e-9))
-    columns = {"time": time, "v(sb_p)": 0.2 * np.sin(2 * np.pi * phase), "v(sb_n)": -0.2 * np.sin(2 * np.pi * phase)}
-    assert pllrun.open_frequency(columns) == pytest.approx(3.21e9, rel=2e-5)
+    columns = {"time": time, "v(sb_p)": 0.2 * np.sin(2 * np.pi * phase), "v(sb_n)": -0.2 * np.sin(2 * np.pi * phase),
+               "v(vctrl)": np.where(time < 110e-9, 0.70, 0.61)}
+    found, vctrl = pllrun.open_frequency(columns)
+    assert found == pytest.approx(3.21e9, rel=2e-5)
+    assert vctrl == pytest.approx(0.61, abs=1e-3)
 
 
 def test_open_frequency_with_the_sides_swapped_is_unchanged():
     time = np.arange(0, 60e-9, 2e-12)
     wave = 0.2 * np.sin(2 * np.pi * 3.2e9 * time)
-    columns = {"time": time, "v(sb_p)": -wave, "v(sb_n)": wave}
-    assert pllrun.open_frequency(columns) == pytest.approx(3.2e9, rel=2e-5)
+    columns = {"time": time, "v(sb_p)": -wave, "v(sb_n)": wave, "v(vctrl)": np.full_like(time, 0.6)}
+    assert pllrun.open_frequency(columns)[0] == pytest.approx(3.2e9, rel=2e-5)
 
 
 def test_open_frequency_without_oscillation_fails():
     time = np.arange(0, 60e-9, 2e-12)
-    columns = {"time": time, "v(sb_p)": np.full_like(time, 0.6), "v(sb_n)": np.full_like(time, 0.5)}
+    columns = {"time": time, "v(sb_p)": np.full_like(time, 0.6), "v(sb_n)": np.full_like(time, 0.5),
+               "v(vctrl)": np.full_like(time, 0.6)}
     with pytest.raises(pllrun.RunError):
         pllrun.open_frequency(columns)
+
+
+def open_run(frequencies, controls, held):
+    """An open loop whose oscillator runs at frequencies[i] and vctrl at controls[i] in run i."""
+    runs = iter(zip(frequencies, controls))
+
+    def run(self, name, preroll=pllrun.PREROLL):
+        found, vctrl = next(runs)
+        time = np.arange(0, preroll, 2e-12)
+        wave = 0.2 * np.sin(2 * np.pi * found * time)
+        return ({"time": time, "v(sb_p)": wave, "v(sb_n)": -wave, "v(vctrl)": np.full_like(time, vctrl),
+                 f"v(xpll.xlf.{pllrun.FILTER_NODE})": np.full_like(time, held)}, [])
+    return run
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_trim_goes_by_the_vctrl_that_c1_will_hold(monkeypatch, sign):
+    # The window sees vctrl 10 mV above C1, so the oscillator will settle 1.3 MHz lower than it reads.
+    gain = 130e6
+    read = 3.2e9 + sign * 400e3 + gain * 0.010
+    monkeypatch.setattr(pllrun.Loop, "open", open_run([read, 3.2e9 + 50e3], [0.610, 0.600], 0.600))
+    loop = pllrun.Loop(corner=None, band=8, vctrl=0.600)
+    loop.settle_frequency(gain, lambda text: None)
+    assert loop.vctrl == pytest.approx(0.600 - sign * 400e3 / gain, abs=1e-6)
+    assert loop.aligned == "open_1"
+
+
+def test_trim_that_never_arrives_fails_after_two_trims(monkeypatch):
+    monkeypatch.setattr(pllrun.Loop, "open", open_run([3.21e9] * 3, [0.6] * 3, 0.6))
+    loop = pllrun.Loop(corner=None, band=8, vctrl=0.6)
+    with pytest.raises(pllrun.RunError, match="after 2 trims"):
+        loop.settle_frequency(130e6, lambda text: None)
+    assert loop.aligned == "open_2"
+
+
+def test_second_trim_goes_by_the_gain_between_the_runs(monkeypatch):
+    # The tuning's gain is 130 MHz/V where the loop's is 100: the first trim overshoots 0.2 V by 30 %.
+    def run(self, name, preroll=pllrun.PREROLL):
+        found = 3.2e9 + 100e6 * (self.vctrl - 0.60)
+        time = np.arange(0, preroll, 2e-12)
+        wave = 0.2 * np.sin(2 * np.pi * found * time)
+        return ({"time": time, "v(sb_p)": wave, "v(sb_n)": -wave, "v(vctrl)": np.full_like(time, self.vctrl),
+                 f"v(xpll.xlf.{pllrun.FILTER_NODE})": np.full_like(time, self.vctrl)}, [])
+    monkeypatch.setattr(pllrun.Loop, "open", run)
+    loop = pllrun.Loop(corner=None, band=8, vctrl=0.70)
+    loop.settle_frequency(130e6, lambda text: None)
+    assert loop.aligned == "open_2"
+    assert loop.vctrl == pytest.approx(0.60, abs=2e-4)
+
+
+@pytest.mark.parametrize("error", [+60e3, -60e3])
+def test_no_trim_within_the_tolerance_and_the_error_is_kept(monkeypatch, error):
+    monkeypatch.setattr(pllrun.Loop, "open", open_run([3.2e9 + error, 3.3e9], [0.6, 0.6], 0.6))
+    loop = pllrun.Loop(corner=None, band=8, vctrl=0.6)
+    loop.settle_frequency(130e6, lambda text: None)
+    assert loop.aligned == "open_0"
+    assert loop.frequency_error == pytest.approx(error, abs=2e3)
+
+
+def test_error_left_after_the_trim_is_accepted_and_kept(monkeypatch):
+    # 200 ppm low, trimmed with a gain 20 % short of the loop's, lands 40 ppm high.
+    monkeypatch.setattr(pllrun.Loop, "open", open_run([3.2e9 - 640e3, 3.2e9 + 128e3], [0.6, 0.6], 0.6))
+    loop = pllrun.Loop(corner=None, band=8, vctrl=0.6)
+    loop.settle_frequency(130e6, lambda text: None, tolerance=25e-6)
+    assert loop.aligned == "open_1"
+    assert loop.vctrl == pytest.approx(0.6 + 640e3 / 130e6, abs=1e-6)
+    assert loop.frequency_error == pytest.approx(128e3, abs=2e3)
+
+
+@pytest.mark.parametrize("shift", [-0.03, 0.02])
+def test_known_shift_sets_the_first_preset(monkeypatch, shift):
+    monkeypatch.setattr(pllrun.Loop, "open", open_run([3.2e9], [0.6], 0.6))
+    loop = pllrun.Loop(corner=None, band=8, vctrl=0.6)
+    loop.settle_frequency(130e6, lambda text: None, shift)
+    assert loop.vctrl == pytest.approx(0.6 + shift)
+
+
+# TUNING
+
+@pytest.mark.parametrize("low, high", [(3, 12), (12, 3)])
+def test_band_for_a_straight_line_of_inverse_square(low, high):
+    # 1/f^2 falls by 1.7e-21 s^2 a code from 3.0 GHz at code 0, so 3.2 GHz lies at code 7.9.
+    line = lambda code: (3.0e9 ** -2 - 1.7e-21 * code) ** -0.5
+    band, per_code = pllrun.band_for({low: line(low), high: line(high)})
+    assert band == 8
+    assert per_code == pytest.approx(-1.7e-21, rel=1e-9)
+
+
+def test_band_for_clips_to_the_bank():
+    line = lambda code: (3.5e9 ** -2 - 1.7e-21 * code) ** -0.5
+    assert pllrun.band_for({3: line(3), 12: line(12)})[0] == 0
+
+
+def test_band_for_equal_frequencies_fails():
+    with pytest.raises(pllrun.RunError):
+        pllrun.band_for({3: 3.2e9, 12: 3.2e9})
+
+
+def fake_tank(line, gain, lift=0.0):
+    """A tank whose frequency is line(band) + gain * (vctrl - 0.6), measured with vctrl lifted."""
+    calls = []
+
+    def tank(corner, band, vctrl, name, presets, stop=20e-9):
+        calls.append((band, round(vctrl, 4)))
+        held = vctrl + lift
+        return pllrun.Tank(line(band) + gain * (held - 0.6), 0.46, 1.8e10, held)
+    return tank, calls
+
+
+class Vdd:
+    vdd = 1.2
+
+
+@pytest.mark.parametrize("lift", [0.0, 0.010])
+def test_tune_finds_band_vctrl_and_gain_in_four_runs(monkeypatch, lift):
+    line = lambda code: (3.0e9 ** -2 - 1.7e-21 * code) ** -0.5
+    tank, calls = fake_tank(line, 140e6, lift)
+    monkeypatch.setattr(pllrun, "tank", tank)
+    tuning = pllrun.tune(Vdd, lambda text: None, {})
+    assert tuning.band == 8
+    assert tuning.gain == pytest.approx(140e6, rel=1e-6)
+    assert line(8) + 140e6 * (tuning.vctrl - 0.6) == pytest.approx(3.2e9, rel=1e-9)
+    assert len(calls) == 4
+
+
+def test_tune_takes_the_nearer_neighbour(monkeypatch):
+    # The line puts 3.2 GHz at code 7.9, but band 8 sits 30 MHz high and band 7 nearer.
+    line = lambda code: (3.0e9 ** -2 - 1.7e-21 * code) ** -0.5 + (30e6 if code == 8 else 0)
+    tank, calls = fake_tank(line, 140e6)
+    monkeypatch.setattr(pllrun, "tank", tank)
+    tuning = pllrun.tune(Vdd, lambda text: None, {})
+    assert tuning.band == 7
+    assert tuning.gain == pytest.approx(140e6, rel=1e-6)
+    assert len(calls) == 6
+
+
+def test_tune_out_of_reach_fails(monkeypatch):
+    tank, _ = fake_tank(lambda code: 3.0e9, 140e6)
+    monkeypatch.setattr(pllrun, "tank", tank)
+    with pytest.raises(pllrun.RunError):
+        pllrun.tune(Vdd, lambda text: None, {})
 
 
 @pytest.mark.parametrize("logic", [True, False])
 def test_helper_release_follows_the_first_aligned_edge(monkeypatch, logic):
     seen = {}
-    monkeypatch.setattr(pllrun.Loop, "run", lambda self, *args, **keywords: (seen.update(keywords), 0.0))
+    monkeypatch.setattr(pllrun.Loop, "run", lambda self, *args, **keywords: seen.update(keywords))
     loop = pllrun.Loop(corner=None, band=8, vctrl=0.6, logic=logic)
     loop.closed([2e-9, 12e-9], [20e-9, 30e-9], 40e-9, "closed", [])
     assert seen["release"] == pytest.approx(20e-9 + 2e-9)
+
+
+# PREPARATION IN PARALLEL
+
+def test_parallel_keeps_the_order_and_the_worker_limit(monkeypatch):
+    import threading
+    import time
+    monkeypatch.setattr(pllrun, "WORKERS", 2)
+    running, most, lock = [0], [0], threading.Lock()
+
+    def call(value, pause):
+        def run():
+            with lock:
+                running[0] += 1
+                most[0] = max(most[0], running[0])
+            time.sleep(pause)
+            with lock:
+                running[0] -= 1
+            return value
+        return run
+    assert pllrun.parallel(call("slow", 0.2), call("fast", 0.0), call("last", 0.05)) == ["slow", "fast", "last"]
+    assert most[0] == 2
+
+
+def test_parallel_raises_a_failed_call():
+    def fails():
+        raise pllrun.RunError("deck failed")
+    with pytest.raises(pllrun.RunError, match="deck failed"):
+        pllrun.parallel(lambda: 1, fails)
+
+
+def test_concurrent_runs_each_log_their_own_cpu(tmp_path, monkeypatch):
+    monkeypatch.setattr(pllrun, "LEDGER", [])
+    long = "rc\nv1 a 0 pulse(0 1 0 1n 1n 50n 100n)\nr1 a b 1k\nc1 b 0 1p\n.control\ntran 0.1n 40u\n.endc\n.end\n"
+    short = long.replace("40u", "0.4u")
+    pllrun.parallel(lambda: pllrun.ngspice(long, tmp_path, "long"), lambda: pllrun.ngspice(short, tmp_path, "short"))
+    cpu = dict(pllrun.LEDGER)
+    assert cpu["long"] > 5 * cpu["short"] > 0
+
+
+# THE RELEASE PLAN
+
+def linear_loop(gm=7.3e-6):
+    return pllrun.loop_model.Loop(slope=1.09e10, gm=gm, pump_ratio=0.54, resistor=9.94e3, c1=80e-12, c2=4e-12,
+                                  kvco=115e6, pump_delay=0.5e-9)
+
+
+def test_predicted_window_reads_the_last_twenty_cycles_of_the_run():
+    # One ps a cycle is 100 ppm; a run of 60 cycles ends on the track's index 60 - 1 - 17.
+    track = np.arange(100.0)
+    drift, last = pllrun.predicted_window(track, 60)
+    assert drift == pytest.approx(100.0)
+    assert last == 42.0
+
+
+@pytest.mark.parametrize("ppm", [-20.0, 0.0, 20.0])
+def test_plan_settles_in_the_linear_loop_at_the_stated_length(ppm):
+    linear, zero = linear_loop(), -20.0
+    error = ppm * 1e-6 * 3.2e9
+    plan = pllrun.plan_release(linear, zero, error, (200e-12, 110e-12))
+    count = int(round(plan.duration / pllrun.REFERENCE_PERIOD))
+    assert 0.5e-6 <= plan.duration <= 1.2e-6
+    assert 20e-12 <= abs(plan.step) <= 60e-12
+    tracks = [pllrun.loop_model.phase_step(linear, count, zero * 1e-12 + plan.step, frequency_error=error + doubt * 3.2e9,
+                                           zero=zero * 1e-12) * 1e12 for doubt in (0.0, -10e-6, 10e-6)]
+    assert all(abs(pllrun.predicted_window(track, count)[0]) <= 1.5 for track in tracks)
+    assert abs(pllrun.predicted_window(tracks[0], count)[1] - zero) <= 2.5
+    # One cycle shorter no longer meets both.
+    shorter = [pllrun.predicted_window(track, count - 1) for track in tracks]
+    assert max(abs(drift) for drift, _ in shorter) > 1.5 or abs(shorter[0][1] - zero) > 2.5
+
+
+@pytest.mark.parametrize("ppm", [-25.0, 25.0])
+def test_plan_releases_ahead_of_the_drift_before_the_enable(ppm):
+    # A fast oscillator moves its crossing earlier by 25 ppm x 170 ns = 4.25 ps before the SSPD's first sample.
+    plan = pllrun.plan_release(linear_loop(), -20.0, ppm * 1e-6 * 3.2e9, (200e-12, 110e-12))
+    assert plan.release - (-20e-12 + plan.step) == pytest.approx(ppm * 1e-6 * 170e-9, rel=1e-6)
+
+
+def test_plan_keeps_the_step_inside_the_correct_sign_range():
+    plan = pllrun.plan_release(linear_loop(), -20.0, 0.0, (200e-12, 45e-12))
+    assert -100e-12 <= plan.step <= 22.5e-12
+
+
+def test_plan_for_a_loop_that_cannot_settle_fails():
+    with pytest.raises(pllrun.RunError, match="settles"):
+        pllrun.plan_release(linear_loop(gm=0.2e-6), -20.0, 0.0, (200e-12, 110e-12))
+
+
+def test_preset_clears_follow_the_reference_source_not_ref_in():
+    corner = pllrun.Corner("typ", VDD, None, None, None)
+    lines = pllrun.harness(corner, 8, [2e-9], 20e-9, logic=False, release=5e-9, sspd_on=6e-9)
+    clears = [line.split() for line in lines if line.startswith("xclear")]
+    assert [words[1] for words in clears] == ["activity_clear", "lol_clear"]
+    assert all(words[2] == "ref_source" for words in clears)
+
+
+# THE OSCILLATOR'S START-UP KICK
+
+def test_period_mean_drops_the_swing_and_keeps_the_offset():
+    time = np.arange(0, 20e-9, 2e-12)
+    values = 1.1 + 0.3 * np.sin(2 * np.pi * time / PERIOD + 0.4)
+    crossings = np.arange(0.1e-9, 20e-9, PERIOD)
+    assert pllrun.period_mean(time, values, crossings, 2e-9, 12e-9) == pytest.approx(1.1, abs=0.1e-3)
+    assert pllrun.period_mean(time, values + 5e-3, crossings, 2e-9, 12e-9) == pytest.approx(1.105, abs=0.1e-3)
+
+
+def test_period_mean_needs_a_whole_period():
+    time = np.arange(0, 20e-9, 2e-12)
+    with pytest.raises(pllrun.RunError):
+        pllrun.period_mean(time, np.ones_like(time), np.array([5e-9]), 2e-9, 12e-9)
+
+
+CENTRES = [27e-9, 42e-9, 57e-9]
+
+
+def tail(kick, decay):
+    return [kick * np.exp(-centre / decay) for centre in CENTRES]
+
+
+@pytest.mark.parametrize("kick", [-9e-3, 4e-3])
+def test_kick_offset_extrapolates_the_tail_to_time_zero(kick):
+    assert pllrun.kick_offset(tail(kick, 60e-9), CENTRES) == pytest.approx(kick, rel=1e-9)
+    assert pllrun.kick_offset(tail(kick, 120e-9), CENTRES) == pytest.approx(kick, rel=1e-9)
+    assert abs(tail(kick, 60e-9)[0]) < abs(kick)
+
+
+@pytest.mark.parametrize("offsets", [
+    [-5e-3, -2e-3, 1e-3],           # crosses zero
+    [2e-3, -1e-3, -0.5e-3],
+    [-2e-3, -4e-3, -5e-3],          # grows
+    [-4e-3, -4e-3, -3e-3],
+    [0.2e-3, 0.1e-3, 0.05e-3],      # too small to matter
+    [-1.6e-3, -0.6e-3, -0.1e-3],    # decays ever faster, heading past zero
+    [-1.6e-3, -1.4e-3, -0.2e-3],
+])
+def test_kick_offset_leaves_a_node_off_one_tail_alone(offsets):
+    assert pllrun.kick_offset(offsets, CENTRES) == 0.0

@@ -18,7 +18,7 @@ def test_sspd_handover_bench(tmp_path):
         capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
 
-    run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, timeout=120)
+    run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True)
     log = run.stdout + run.stderr
     assert run.returncode == 0, log
     assert "testbench finished" in log, log

@@ -12,6 +12,7 @@ CASES = ROOT / "tests" / "cases"
 
 VDD = 1.2
 VCO = 3.2e9
+PERIOD = 1 / VCO
 REFERENCE = 32 / VCO
 EDGE = 20e-12
 STEP = 5e-12
@@ -19,7 +20,7 @@ SETTLE = 2
 OFFSETS = (0.0, 10e-12, 20e-12, 30e-12, 40e-12, 50e-12, 60e-12)
 DISABLED = 2
 PER_LEVEL = 1 + len(OFFSETS) + DISABLED
-LEVELS = (0.3, 0.6, 0.9)
+RANGE = tuple(30e-12 + step * 1e-12 for step in range(125, 215, 10))   # 125 to 205 ps after the zero
 
 SAMPLER_DELAY = 30e-12       # the average current is zero this far after the tank crossing
 HELD_PEAK = 0.5              # held voltage is HELD_PEAK sin(phase), 10.05 mV/ps at the crossing
@@ -33,26 +34,36 @@ PRECHARGE_FAST, PRECHARGE_SLOW = 10e-9, 30e-9   # vctrl and C1 node time constan
 RELEASE_STEP = 0.2e-3
 SUPPLY = {"i_sampler_buffer": 1.43e-3, "i_sampler_buffer_ref": 1.42e-3, "i_sspd": 141e-6, "i_loop_filter": 0.0}
 
+# The bench's levels: (vctrl, tank peak a side, held peak), in its order.
+LEVELS = {"low": (0.3, 0.5, HELD_PEAK), "mid": (0.6, 0.5, HELD_PEAK), "high": (0.9, 0.5, HELD_PEAK),
+          "small": (0.6, 0.3, 0.45), "large": (0.6, 0.7, 0.55), "range": (0.6, 0.5, HELD_PEAK)}
 
-def schedule():
-    """(vctrl, offset, enabled) for each sampling instant after the settling ones."""
+
+def schedule(levels):
+    """(vctrl, tank peak, held peak, offset, enabled) for each sampling instant after the settling ones."""
     rows = []
-    for level in LEVELS:
-        rows.append((level, OFFSETS[0], True))
-        rows += [(level, offset, True) for offset in OFFSETS]
-        rows += [(level, OFFSETS[-1], False)] * DISABLED
+    for name, (vctrl, tank, held) in levels.items():
+        if name == "range":
+            rows += [(vctrl, tank, held, offset, True) for offset in (RANGE[0],) + RANGE]
+        else:
+            rows.append((vctrl, tank, held, OFFSETS[0], True))
+            rows += [(vctrl, tank, held, offset, True) for offset in OFFSETS]
+            rows += [(vctrl, tank, held, OFFSETS[-1], False)] * DISABLED
     return rows
 
 
-def waveforms(sign=1.0, rising_sample=False, disabled_charge=None, kicks=None):
-    """Bench columns with a known answer: sampling on the falling edge of sample_clock, pump in the low phase."""
-    rows = [(LEVELS[0], OFFSETS[0], True)] * SETTLE + schedule()
+def waveforms(sign=1.0, rising_sample=False, disabled_charge=None, kicks=None, levels=LEVELS, held_offset=0.0):
+    """Bench columns with a known answer: sampling on the falling edge of sample_clock, pump in the low phase.
+
+    Returns the time, the columns, the start time and the time and span of the levels."""
+    assert len(RANGE) + 1 == PER_LEVEL
+    rows = schedule(levels)
+    rows = [rows[0]] * SETTLE + rows
     time = np.arange(0, (len(rows) + 0.5) * REFERENCE, STEP)
     instants = REFERENCE * (0.5 + np.arange(len(rows)))
     index = np.clip(np.floor((time - instants[0]) / REFERENCE + 0.45).astype(int), 0, len(rows) - 1)
-    vctrl = np.array([rows[i][0] for i in index])
-    offset = np.array([rows[i][1] for i in index])
-    enabled = np.array([rows[i][2] for i in index])
+    vctrl, tank, peak, offset, enabled = (np.array([rows[i][column] for i in index]) for column in range(5))
+    enabled = enabled.astype(bool)
     nearest = instants[index]
     phase = 2 * np.pi * VCO * (time - nearest + offset)
 
@@ -64,8 +75,8 @@ def waveforms(sign=1.0, rising_sample=False, disabled_charge=None, kicks=None):
     if rising_sample:
         clock = VDD - clock
 
-    sampled = HELD_PEAK * np.sin(2 * np.pi * VCO * (offset - SAMPLER_DELAY))
-    track = HELD_PEAK * np.sin(phase - 2 * np.pi * VCO * SAMPLER_DELAY)
+    sampled = peak * np.sin(2 * np.pi * VCO * (offset - SAMPLER_DELAY)) + held_offset
+    track = peak * np.sin(phase - 2 * np.pi * VCO * SAMPLER_DELAY) + held_offset
     holding = low & (time >= instants[0])
     held = np.where(holding, sampled, track)
     pulse = holding & (from_instant > PULSE_START)
@@ -83,8 +94,8 @@ def waveforms(sign=1.0, rising_sample=False, disabled_charge=None, kicks=None):
         pump = pump + np.where(out, kick / width, 0.0) - np.where(back, kick / width, 0.0)
 
     buffer = BUFFER_SWING * np.sin(phase - 2 * np.pi * VCO * BUFFER_DELAY)
-    in_p = VDD + 0.5 * np.sin(phase)
-    rate = 0.5 * 2 * np.pi * VCO * np.cos(phase)
+    in_p = VDD + tank * np.sin(phase)
+    rate = tank * 2 * np.pi * VCO * np.cos(phase)
     columns = {
         "v(sample_clock)": clock, "tank": 2 * (in_p - VDD), "held": held, "pump": pump,
         "v(sb_p)": BUFFER_CM + buffer, "v(sb_n)": BUFFER_CM - buffer,
@@ -99,7 +110,7 @@ def waveforms(sign=1.0, rising_sample=False, disabled_charge=None, kicks=None):
     columns["v(vctrl_check)"] = VDD / 2 * (1 - np.exp(-charging / PRECHARGE_FAST)) + np.where(time > fall, RELEASE_STEP, 0.0)
     columns["v(xlfc.zero)"] = VDD / 2 * (1 - np.exp(-charging / PRECHARGE_SLOW))
     columns.update({name: np.full_like(time, value) for name, value in SUPPLY.items()})
-    return time, columns, instants[SETTLE] - 1e-9
+    return time, columns, instants[SETTLE] - 1e-9, instants[SETTLE] - REFERENCE / 2, PER_LEVEL * REFERENCE
 
 
 def write(path, time, columns):
@@ -108,26 +119,76 @@ def write(path, time, columns):
     return path
 
 
+def measured(folder, **options):
+    time, columns, start, level_time, level_span = waveforms(**options)
+    path = write(folder / "waves.txt", time, columns)
+    return sspd_measure.measure(sspd_measure.read_waves(path), start, VCO, VDD, TANK_OHM, level_time, level_span)
+
+
 @pytest.fixture(scope="module")
 def known(tmp_path_factory):
-    time, columns, start = waveforms()
-    path = write(tmp_path_factory.mktemp("sspd") / "waves.txt", time, columns)
-    return sspd_measure.measure(sspd_measure.read_waves(path), start, VCO, VDD, TANK_OHM)
+    return measured(tmp_path_factory.mktemp("sspd"))
 
 
 def test_phase_detector_gain(known):
     tp = (REFERENCE / 2 - PULSE_START) / REFERENCE
-    kpd = -GM * HELD_PEAK * tp * 1e6
-    for suffix in ("", "_low", "_high"):
+    for suffix, level in (("", "mid"), ("_low", "low"), ("_high", "high"), ("_small", "small"), ("_large", "large")):
+        peak = LEVELS[level][2]
         assert known["offset_ps" + suffix] == pytest.approx(SAMPLER_DELAY * 1e12, abs=0.5)
-        assert known["kpd_ua_per_rad" + suffix] == pytest.approx(kpd, rel=0.01)
+        assert known["kpd_ua_per_rad" + suffix] == pytest.approx(-GM * peak * tp * 1e6, rel=0.01)
         assert known["gm_us" + suffix] == pytest.approx(GM * 1e6, rel=0.01)
         assert known["tp_ratio" + suffix] == pytest.approx(tp, rel=0.02)
-        assert known["slope_mv_per_ps" + suffix] == pytest.approx(HELD_PEAK * 2 * np.pi * VCO * 1e-9, rel=0.01)
-        assert known["held_slope_mv_per_ps" + suffix] == pytest.approx(HELD_PEAK * 2 * np.pi * VCO * 1e-9, rel=0.01)
+        assert known["slope_mv_per_ps" + suffix] == pytest.approx(peak * 2 * np.pi * VCO * 1e-9, rel=0.01)
+        assert known["held_slope_mv_per_ps" + suffix] == pytest.approx(peak * 2 * np.pi * VCO * 1e-9, rel=0.01)
     assert known["kpd_spread_pct"] == pytest.approx(0, abs=0.5)
     assert known["offset_spread_ps"] == pytest.approx(0, abs=0.5)
     assert known["disabled_charge_fc"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("small, large", [(0.45, 0.55), (0.55, 0.45)])
+def test_amplitude_spread_takes_the_extremes_in_either_order(tmp_path, small, large):
+    levels = dict(LEVELS, small=(0.6, 0.3, small), large=(0.6, 0.7, large))
+    figures = measured(tmp_path, levels=levels)
+    assert figures["slope_amplitude_spread_pct"] == pytest.approx((0.55 / 0.45 - 1) * 100, rel=0.02)
+    assert figures["tank_amplitude_v_small"] == pytest.approx(0.3, rel=0.01)
+    assert figures["tank_amplitude_v_large"] == pytest.approx(0.7, rel=0.01)
+    assert figures["tank_amplitude_v"] == pytest.approx(0.5, rel=0.01)
+
+
+@pytest.mark.parametrize("levels", [dict(LEVELS, high=LEVELS["mid"]), dict(LEVELS, large=LEVELS["small"])])
+def test_a_level_that_does_not_step_fails(tmp_path, levels):
+    with pytest.raises(sspd_measure.BenchError, match="do not step"):
+        measured(tmp_path, levels=levels)
+
+
+def test_zero_after_the_buffer_crossing(known):
+    assert known["sb_offset_ps"] == pytest.approx((SAMPLER_DELAY - BUFFER_DELAY) * 1e12, abs=0.7)
+
+
+def test_correct_sign_range_of_a_sine_is_half_a_period_each_way(known):
+    assert known["correct_sign_high_ps"] == pytest.approx(PERIOD / 2 * 1e12, abs=1.0)
+    assert known["correct_sign_low_ps"] == pytest.approx(-PERIOD / 2 * 1e12, abs=1.0)
+
+
+@pytest.mark.parametrize("shift", [0.1, -0.1])
+def test_correct_sign_range_follows_an_offset_of_the_held_voltage(tmp_path, shift):
+    # A held voltage of peak sin(x) + c is zero at x = -asin(c/peak) and at pi + asin(c/peak).
+    turn = np.arcsin(shift)
+    figures = measured(tmp_path, held_offset=shift * HELD_PEAK)
+    high = (np.pi + 2 * turn) / (2 * np.pi * VCO) * 1e12
+    assert figures["offset_ps"] == pytest.approx((SAMPLER_DELAY - turn / (2 * np.pi * VCO)) * 1e12, abs=0.5)
+    assert figures["correct_sign_high_ps"] == pytest.approx(high, abs=1.5)
+    assert figures["correct_sign_low_ps"] == pytest.approx(high - PERIOD * 1e12, abs=1.5)
+
+
+def test_unstable_zero_needs_one_rising_current():
+    period = 300.0
+    assert sspd_measure.unstable_zero([130, 150, 170], [-1.0, -1.0, 1.0], 0.0, period) == pytest.approx(160)
+    assert sspd_measure.unstable_zero([-110, 150, 170], [1.0, -1.0, -1.0], 20.0, period) == pytest.approx(160)
+    with pytest.raises(sspd_measure.BenchError):
+        sspd_measure.unstable_zero([130, 150, 170], [1.0, -1.0, -2.0], 0.0, period)
+    with pytest.raises(sspd_measure.BenchError):
+        sspd_measure.unstable_zero([30, 150, 170], [-1.0, -1.0, 1.0], 0.0, period)
 
 
 def test_buffer_loads_and_supplies(known):
@@ -150,32 +211,25 @@ def test_precharge(known):
 
 @pytest.mark.parametrize("kicks", [{0.3: -3e-15, 0.6: 1e-15}, {0.6: 1e-15, 0.9: 3e-15}])
 def test_kick_is_the_largest_charge_out_and_back(tmp_path, kicks):
-    time, columns, start = waveforms(kicks=kicks)
-    figures = sspd_measure.measure(sspd_measure.read_waves(write(tmp_path / "w.txt", time, columns)),
-                                   start, VCO, VDD, TANK_OHM)
+    figures = measured(tmp_path, kicks=kicks)
     assert figures["kick_charge_fc"] == pytest.approx(3.0, rel=0.02)
     assert figures["offset_ps"] == pytest.approx(SAMPLER_DELAY * 1e12, abs=0.5)
 
 
 @pytest.mark.parametrize("charges", [{0.3: 2e-15, 0.9: -0.5e-15}, {0.3: 0.5e-15, 0.9: -2e-15}])
 def test_disabled_charge_takes_the_largest(tmp_path, charges):
-    time, columns, start = waveforms(disabled_charge=charges)
-    figures = sspd_measure.measure(sspd_measure.read_waves(write(tmp_path / "w.txt", time, columns)),
-                                   start, VCO, VDD, TANK_OHM)
+    figures = measured(tmp_path, disabled_charge=charges)
     assert figures["disabled_charge_fc"] == pytest.approx(2.0, rel=0.02)
 
 
 def test_pump_of_the_wrong_sign_fails(tmp_path):
-    time, columns, start = waveforms(sign=-1.0)
     with pytest.raises(sspd_measure.BenchError, match="does not fall through zero"):
-        sspd_measure.measure(sspd_measure.read_waves(write(tmp_path / "w.txt", time, columns)), start, VCO, VDD, TANK_OHM)
+        measured(tmp_path, sign=-1.0)
 
 
 def test_sampling_on_the_other_edge_reads_another_offset(tmp_path, known):
-    time, columns, start = waveforms(rising_sample=True)
     try:
-        figures = sspd_measure.measure(sspd_measure.read_waves(write(tmp_path / "w.txt", time, columns)),
-                                       start, VCO, VDD, TANK_OHM)
+        figures = measured(tmp_path, rising_sample=True)
     except sspd_measure.BenchError:
         return
     assert abs(figures["offset_ps"] - known["offset_ps"]) > 5
@@ -193,6 +247,7 @@ def test_zero_crossing_needs_a_falling_current():
 @pytest.mark.parametrize("name", ["sspd_waves_garbled.txt", "sspd_waves_missing_column.txt", "absent.txt"])
 def test_bad_input_fails(name):
     done = subprocess.run([sys.executable, str(ROOT / "bench" / "sspd_measure.py"), str(CASES / name),
-                           "--start", "0", "--vdd", "1.2"], capture_output=True, text=True)
+                           "--start", "0", "--vdd", "1.2", "--level-time", "0", "--level-span", "1e-7"],
+                          capture_output=True, text=True)
     assert done.returncode != 0
     assert done.stdout.startswith("Error:")

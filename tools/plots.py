@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 import lockmeter  # noqa: E402
+import wrdata  # noqa: E402
 
 BAND = re.compile(r"^band (\d+): ([\d.]+) ([\d.]+) ([\d.]+) GHz", re.M)
 
@@ -47,7 +48,7 @@ def lock(data, vdd, out):
     import matplotlib.pyplot as plt
 
     names = ["v(xpll.sample_clock)", "v(xpll.sb_p)", "v(xpll.sb_n)", "v(vctrl)", "v(sspd_enable)"]
-    columns = lockmeter.read_waveforms(data, names)
+    columns = wrdata.read(data, names, lockmeter.LockmeterError)
     time = columns["time"]
     difference = columns["v(xpll.sb_p)"] - columns["v(xpll.sb_n)"]
     instants, errors = lockmeter.sampled_phase_error(time, columns["v(xpll.sample_clock)"], difference, vdd / 2)

@@ -13,6 +13,7 @@ C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=R w=1e-6 l=38.42e-6 model=rppd body=vss
 C {lab_pin.sym} 200 170 0 0 {name=l1 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 200 230 0 0 {name=l2 sig_type=std_logic lab=zero}
 T {10 kOhm, zero at 0.2 MHz with C1} 270 130 0 0 0.2 0.2 {}
+T {C2 is the 2 pF MIM at the varactors inside vco_core, with the varactors and the wire: 2.5 pF, pole near 6.5 MHz} 2300 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 620 200 0 0 {name=C1_1 w=51.6u l=51.6u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 620 170 0 0 {name=l3 sig_type=std_logic lab=zero}
 C {lab_pin.sym} 620 230 0 0 {name=l4 sig_type=std_logic lab=vss}
@@ -93,42 +94,30 @@ C {sg13g2_pr/cap_cmim.sym} 1880 840 0 0 {name=C1_20 w=51.6u l=51.6u model=cap_cm
 C {lab_pin.sym} 1880 810 0 0 {name=l41 sig_type=std_logic lab=zero}
 C {lab_pin.sym} 1880 870 0 0 {name=l42 sig_type=std_logic lab=vss}
 T {C1 unit} 1950 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 840 0 0 {name=C2 w=31.6u l=31.6u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 2300 810 0 0 {name=l43 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 2300 870 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {1.5 pF, pole at 10.8 MHz} 2370 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2720 840 0 0 {name=MPRP w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2720 840 0 0 {name=MPRP w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2740 810 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2700 840 0 0 {name=l46 sig_type=std_logic lab=precharge}
 C {lab_pin.sym} 2740 870 0 1 {name=l47 sig_type=std_logic lab=precharge_bar}
 C {lab_pin.sym} 2740 840 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {drives the pmos halves} 2790 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3140 840 0 0 {name=MPRN w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {local buffer for 40u of switch gate} 2790 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3140 840 0 0 {name=MPRN w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3160 810 0 1 {name=l49 sig_type=std_logic lab=precharge_bar}
 C {lab_pin.sym} 3120 840 0 0 {name=l50 sig_type=std_logic lab=precharge}
 C {lab_pin.sym} 3160 870 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3160 840 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1160 0 0 {name=MTVN w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1130 0 1 {name=l53 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 180 1160 0 0 {name=l54 sig_type=std_logic lab=precharge}
-C {lab_pin.sym} 220 1190 0 1 {name=l55 sig_type=std_logic lab=vmid}
-C {lab_pin.sym} 220 1160 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {with MTVP near 1 kOhm at vmid} 270 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 1160 0 0 {name=MTVP w=16u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 1130 0 1 {name=l57 sig_type=std_logic lab=vmid}
-C {lab_pin.sym} 600 1160 0 0 {name=l58 sig_type=std_logic lab=precharge_bar}
-C {lab_pin.sym} 640 1190 0 1 {name=l59 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 640 1160 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {as MTVN} 690 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1160 0 0 {name=MTZN w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2720 1160 0 0 {name=MPDP w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2740 1130 0 1 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2700 1160 0 0 {name=l70 sig_type=std_logic lab=precharge_bar}
+C {lab_pin.sym} 2740 1190 0 1 {name=l71 sig_type=std_logic lab=precharge_gate}
+C {lab_pin.sym} 2740 1160 0 1 {name=l72 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3140 1160 0 0 {name=MPDN w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3160 1130 0 1 {name=l73 sig_type=std_logic lab=precharge_gate}
+C {lab_pin.sym} 3120 1160 0 0 {name=l74 sig_type=std_logic lab=precharge_bar}
+C {lab_pin.sym} 3160 1190 0 1 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3160 1160 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1160 0 0 {name=MTZN w=20u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1130 0 1 {name=l61 sig_type=std_logic lab=zero}
-C {lab_pin.sym} 1020 1160 0 0 {name=l62 sig_type=std_logic lab=precharge}
+C {lab_pin.sym} 1020 1160 0 0 {name=l62 sig_type=std_logic lab=precharge_gate}
 C {lab_pin.sym} 1060 1190 0 1 {name=l63 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 1060 1160 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {fills C1 in about 0.1 us from a stiff vmid} 1110 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1160 0 0 {name=MTZP w=16u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 1130 0 1 {name=l65 sig_type=std_logic lab=vmid}
-C {lab_pin.sym} 1440 1160 0 0 {name=l66 sig_type=std_logic lab=precharge_bar}
-C {lab_pin.sym} 1480 1190 0 1 {name=l67 sig_type=std_logic lab=zero}
-C {lab_pin.sym} 1480 1160 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {as MTZN} 1530 1090 0 0 0.2 0.2 {}
+T {one NMOS switch on C1 alone, vctrl follows through R. A PMOS drain would leak 100 pA into its well at 105 C, and every switch on the filter adds gate and junction leakage} 1110 1090 0 0 0.2 0.2 {}

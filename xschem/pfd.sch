@@ -98,18 +98,18 @@ C {lab_pin.sym} 500 520 0 0 {name=l54 lab=up_q}
 C {lab_pin.sym} 540 550 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 540 520 0 1 {name=l56 lab=vss}
 T {long and weak, holds only} 460 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 520 0 0 {name=Mup_outp l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 520 0 0 {name=Mup_outp l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 490 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 1020 520 0 0 {name=l58 lab=up_qb}
 C {lab_pin.sym} 1060 550 0 1 {name=l59 lab=up}
 C {lab_pin.sym} 1060 520 0 1 {name=l60 lab=vdd}
-T {drives the discriminator} 980 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 520 0 0 {name=Mup_outn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives both discriminator sides and the wire} 980 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 520 0 0 {name=Mup_outn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 490 0 1 {name=l61 lab=up}
 C {lab_pin.sym} 1540 520 0 0 {name=l62 lab=up_qb}
 C {lab_pin.sym} 1580 550 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1580 520 0 1 {name=l64 lab=vss}
-T {drives the discriminator} 1500 570 0 0 0.2 0.2 {}
+T {drives both discriminator sides and the wire} 1500 570 0 0 0.2 0.2 {}
 T {DOWN FLOP, FEEDBACK} -200 840 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 980 0 0 {name=Mdn_arm_r l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 950 0 1 {name=l65 lab=vdd}
@@ -195,18 +195,18 @@ C {lab_pin.sym} 500 1500 0 0 {name=l118 lab=dn_q}
 C {lab_pin.sym} 540 1530 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 540 1500 0 1 {name=l120 lab=vss}
 T {long and weak, holds only} 460 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1500 0 0 {name=Mdn_outp l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1500 0 0 {name=Mdn_outp l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1470 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 1020 1500 0 0 {name=l122 lab=dn_qb}
 C {lab_pin.sym} 1060 1530 0 1 {name=l123 lab=dn}
 C {lab_pin.sym} 1060 1500 0 1 {name=l124 lab=vdd}
-T {drives the discriminator} 980 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1500 0 0 {name=Mdn_outn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives both discriminator sides and the wire} 980 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1500 0 0 {name=Mdn_outn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1470 0 1 {name=l125 lab=dn}
 C {lab_pin.sym} 1540 1500 0 0 {name=l126 lab=dn_qb}
 C {lab_pin.sym} 1580 1530 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 1580 1500 0 1 {name=l128 lab=vss}
-T {drives the discriminator} 1500 1550 0 0 0.2 0.2 {}
+T {drives both discriminator sides and the wire} 1500 1550 0 0 0.2 0.2 {}
 T {NOR RESET AND DELAY} -200 1820 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1960 0 0 {name=Mreset_norpb l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1930 0 1 {name=l129 lab=vdd}

@@ -13,11 +13,11 @@ C {opin.sym} -200 400 0 0 {name=p6 lab=out_n}
 C {ipin.sym} -200 460 0 0 {name=p7 lab=sample_clock}
 C {ipin.sym} -200 520 0 0 {name=p8 lab=vmid}
 C {iopin.sym} -200 580 0 0 {name=p9 lab=ibias}
-C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=CINP w=4.4u l=4.4u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=CINP w=6.5u l=6.5u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 200 170 0 0 {name=l1 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 200 230 0 0 {name=l2 sig_type=std_logic lab=gate_p}
-T {30 fF, tank load near 15 fF} 270 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 620 200 0 0 {name=CINN w=4.4u l=4.4u model=cap_cmim spiceprefix=X m=1}
+T {63 fF puts 0.7 of the tank on the gate} 270 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 620 200 0 0 {name=CINN w=6.5u l=6.5u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 620 170 0 0 {name=l3 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 620 230 0 0 {name=l4 sig_type=std_logic lab=gate_n}
 T {as CINP} 690 130 0 0 0.2 0.2 {}
@@ -32,7 +32,7 @@ T {as RBP} 1530 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1880 200 0 0 {name=RGT w=0.5e-6 l=90e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1880 170 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1880 230 0 0 {name=l10 sig_type=std_logic lab=gate_bias}
-T {with RGB 0.75 vdd, gate peak under 1.2 V} 1950 130 0 0 0.2 0.2 {}
+T {with RGB, 0.75 vdd on the gates} 1950 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2300 200 0 0 {name=RGB w=0.5e-6 l=270e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 170 0 0 {name=l11 sig_type=std_logic lab=gate_bias}
 C {lab_pin.sym} 2300 230 0 0 {name=l12 sig_type=std_logic lab=vss}
@@ -42,21 +42,21 @@ C {lab_pin.sym} 2720 170 0 0 {name=l13 sig_type=std_logic lab=gate_bias}
 C {lab_pin.sym} 2720 230 0 0 {name=l14 sig_type=std_logic lab=vss}
 T {0.6 pF against the second harmonic} 2790 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3140 200 0 0 {name=M1 w=16u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3160 170 0 1 {name=l15 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 3160 170 0 1 {name=l15 sig_type=std_logic lab=pre_n}
 C {lab_pin.sym} 3120 200 0 0 {name=l16 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 3160 230 0 1 {name=l17 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 3160 230 0 1 {name=l17 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} 3160 200 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {steered fully by 0.3 V a side} 3210 130 0 0 0.2 0.2 {}
+T {first stage, steered fully by 0.25 V} 3210 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 520 0 0 {name=M2 w=16u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 490 0 1 {name=l19 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 220 490 0 1 {name=l19 sig_type=std_logic lab=pre_p}
 C {lab_pin.sym} 180 520 0 0 {name=l20 sig_type=std_logic lab=gate_n}
-C {lab_pin.sym} 220 550 0 1 {name=l21 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 220 550 0 1 {name=l21 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} 220 520 0 1 {name=l22 sig_type=std_logic lab=vss}
 T {as M1} 270 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 620 520 0 0 {name=RLP w=2e-6 l=3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 490 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 550 0 0 {name=l24 sig_type=std_logic lab=out_p}
-T {400 Ohm, RC near 40 ps with the sampler} 690 450 0 0 0.2 0.2 {}
+T {400 Ohm sets the common mode, RC near 50 ps} 690 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 520 0 0 {name=RLN w=2e-6 l=3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 490 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 550 0 0 {name=l26 sig_type=std_logic lab=out_n}
@@ -67,12 +67,12 @@ C {lab_pin.sym} 1440 520 0 0 {name=l28 sig_type=std_logic lab=tail_gate}
 C {lab_pin.sym} 1480 550 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 520 0 1 {name=l30 sig_type=std_logic lab=vss}
 T {unit of the tail mirror} 1530 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 520 0 0 {name=MT w=172u l=0.5u ng=43 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 520 0 0 {name=MT w=188u l=0.5u ng=47 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 490 0 1 {name=l31 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1860 520 0 0 {name=l32 sig_type=std_logic lab=tail_gate}
 C {lab_pin.sym} 1900 550 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1900 520 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {43 units, 1.3 mA from 30 uA} 1950 450 0 0 0.2 0.2 {}
+T {47 units, 1.4 mA from 30 uA} 1950 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2300 520 0 0 {name=CTG w=10u l=10u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 2300 490 0 0 {name=l35 sig_type=std_logic lab=tail_gate}
 C {lab_pin.sym} 2300 550 0 0 {name=l36 sig_type=std_logic lab=vss}
@@ -302,3 +302,37 @@ C {lab_pin.sym} 220 2410 0 1 {name=l183 sig_type=std_logic lab=phase2}
 C {lab_pin.sym} 180 2440 0 0 {name=l184 sig_type=std_logic lab=clock_d4}
 C {lab_pin.sym} 220 2470 0 1 {name=l185 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 2440 0 1 {name=l186 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 620 2440 0 0 {name=RPP w=2e-6 l=7.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 2410 0 0 {name=l187 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 2470 0 0 {name=l188 sig_type=std_logic lab=pre_p}
+T {1 kOhm, 0.65 V into the second pair} 690 2370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 2440 0 0 {name=RPN w=2e-6 l=7.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 2410 0 0 {name=l189 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1040 2470 0 0 {name=l190 sig_type=std_logic lab=pre_n}
+T {as RPP} 1110 2370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 2440 0 0 {name=MT1 w=88u l=0.5u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 2410 0 1 {name=l191 sig_type=std_logic lab=tail1}
+C {lab_pin.sym} 1440 2440 0 0 {name=l192 sig_type=std_logic lab=tail_gate}
+C {lab_pin.sym} 1480 2470 0 1 {name=l193 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1480 2440 0 1 {name=l194 sig_type=std_logic lab=vss}
+T {22 units, 0.66 mA} 1530 2370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 2440 0 0 {name=M3 w=32u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1900 2410 0 1 {name=l195 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 1860 2440 0 0 {name=l196 sig_type=std_logic lab=pre_p}
+C {lab_pin.sym} 1900 2470 0 1 {name=l197 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1900 2440 0 1 {name=l198 sig_type=std_logic lab=vss}
+T {steered fully before its output crosses} 1950 2370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 2440 0 0 {name=M4 w=32u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 2410 0 1 {name=l199 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 2280 2440 0 0 {name=l200 sig_type=std_logic lab=pre_n}
+C {lab_pin.sym} 2320 2470 0 1 {name=l201 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 2320 2440 0 1 {name=l202 sig_type=std_logic lab=vss}
+T {as M3} 2370 2370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2720 2440 0 0 {name=CLP w=5u l=5u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 2720 2410 0 0 {name=l203 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 2720 2470 0 0 {name=l204 sig_type=std_logic lab=vss}
+T {MIM load, slope is tail over load} 2790 2370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3140 2440 0 0 {name=CLN w=5u l=5u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 3140 2410 0 0 {name=l205 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 3140 2470 0 0 {name=l206 sig_type=std_logic lab=vss}
+T {as CLP} 3210 2370 0 0 0.2 0.2 {}

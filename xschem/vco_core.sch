@@ -179,7 +179,7 @@ C {lab_pin.sym} 700 2370 1 0 {name=l63 lab=var_low}
 N 700 2470 700 2510 {lab=var_a_p}
 C {lab_pin.sym} 700 2510 3 0 {name=l64 lab=var_a_p}
 T {31 kohm, settles in 40 ns} 750 2490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1300 2440 0 0 {name=M6 w=56u l=0.3u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1300 2440 0 0 {name=M6 w=60u l=0.3u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
 N 1320 2410 1320 2370 {lab=vctrl}
 C {lab_pin.sym} 1320 2370 1 0 {name=l65 lab=vctrl}
 N 1280 2440 1240 2440 {lab=var_a_p}
@@ -199,7 +199,7 @@ N 2500 2410 2500 2370 {lab=var_low}
 C {lab_pin.sym} 2500 2370 1 0 {name=l71 lab=var_low}
 N 2500 2470 2500 2510 {lab=var_a_n}
 C {lab_pin.sym} 2500 2510 3 0 {name=l72 lab=var_a_n}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 3100 2440 0 0 {name=M7 w=56u l=0.3u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 3100 2440 0 0 {name=M7 w=60u l=0.3u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
 N 3120 2410 3120 2370 {lab=vctrl}
 C {lab_pin.sym} 3120 2370 1 0 {name=l73 lab=vctrl}
 N 3080 2440 3040 2440 {lab=var_a_n}
@@ -218,7 +218,7 @@ N 700 2790 700 2750 {lab=var_high}
 C {lab_pin.sym} 700 2750 1 0 {name=l79 lab=var_high}
 N 700 2850 700 2890 {lab=var_b_p}
 C {lab_pin.sym} 700 2890 3 0 {name=l80 lab=var_b_p}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1300 2820 0 0 {name=M8 w=56u l=0.3u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1300 2820 0 0 {name=M8 w=60u l=0.3u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
 N 1320 2790 1320 2750 {lab=vctrl}
 C {lab_pin.sym} 1320 2750 1 0 {name=l81 lab=vctrl}
 N 1280 2820 1240 2820 {lab=var_b_p}
@@ -237,7 +237,7 @@ N 2500 2790 2500 2750 {lab=var_high}
 C {lab_pin.sym} 2500 2750 1 0 {name=l87 lab=var_high}
 N 2500 2850 2500 2890 {lab=var_b_n}
 C {lab_pin.sym} 2500 2890 3 0 {name=l88 lab=var_b_n}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 3100 2820 0 0 {name=M9 w=56u l=0.3u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 3100 2820 0 0 {name=M9 w=60u l=0.3u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
 N 3120 2790 3120 2750 {lab=vctrl}
 C {lab_pin.sym} 3120 2750 1 0 {name=l89 lab=vctrl}
 N 3080 2820 3040 2820 {lab=var_b_n}
@@ -567,3 +567,7 @@ N 3100 5430 3100 5390 {lab=vctrl}
 C {lab_pin.sym} 3100 5390 1 0 {name=l221 lab=vctrl}
 N 3100 5490 3100 5530 {lab=vss}
 C {lab_pin.sym} 3100 5530 3 0 {name=l222 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3100 2060 0 0 {name=C25 w=36.5u l=36.5u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 3100 2030 0 0 {name=l223 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 3100 2090 0 0 {name=l224 sig_type=std_logic lab=vss}
+T {2 pF returns the varactors' 6.4 GHz current here, and is the loop's C2} 3170 1990 0 0 0.2 0.2 {}

@@ -1,0 +1,344 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import resource
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "bench"))
+
+import blocks                                   # noqa: E402
+import lockmeter                                # noqa: E402
+import logic_bench                              # noqa: E402
+import loop_model                               # noqa: E402
+import pllrun                                   # noqa: E402
+from pllrun import RunError, log                # noqa: E402
+
+FILTER_STEP = 1e-9              # the real-number filter's observation step, well under its 15 ns time constant
+PARAMETER_FILE = "model_parameters.txt"
+# The whole loop reaches 3.2 GHz 26 mV below the oscillator bench's vlock (open loop, typical).
+LOOP_VCTRL_SHIFT = -0.026
+
+
+@dataclass
+class Blocks:
+    bias: blocks.Bias
+    oscillator: blocks.Oscillator
+    loop_filter: blocks.Filter
+    helper: blocks.HelperPump
+    discriminator: blocks.Discriminator
+    divider: blocks.Divider
+    sspd: blocks.Sspd
+
+    @property
+    def cpu(self):
+        return sum(part.cpu for part in vars(self).values())
+
+
+def corner_setting(name):
+    try:
+        return float(os.environ[name])
+    except (KeyError, ValueError):
+        raise RunError(f"{name} is not set to a number, so this is not a signoff run") from None
+
+
+# MEASUREMENTS
+
+def measure(corner):
+    """Every block at the corner, each in its own deck. The oscillator comes first, because the other
+    decks sit at its lock voltage and the SSPD sees its amplitude."""
+    bias = blocks.bias(corner)
+    log(f"bias: vmid {bias.vmid:.4f} V, start-up {bias.startup_time * 1e9:.1f} ns ({bias.cpu:.0f} s)")
+    oscillator = blocks.oscillator(corner, corner_setting("SIGNOFF_TEMP"), corner_setting("SIGNOFF_COIL_L_SCALE"))
+    log(f"oscillator: band {oscillator.band}, vctrl {oscillator.vlock:.4f} V, K_VCO {oscillator.kvco / 1e6:.1f} MHz/V, "
+        f"amplitude {oscillator.amplitude:.3f} V, drift over the vctrl steps {oscillator.drift:.2%} ({oscillator.cpu:.0f} s)")
+    network = blocks.loop_filter(corner, bias, oscillator.band, oscillator.vlock)
+    log(f"filter: R {network.resistor / 1e3:.3f} kOhm, C1 {network.c1 * 1e12:.2f} pF, C2 {network.c2 * 1e12:.3f} pF "
+        f"on vctrl ({network.cpu:.0f} s)")
+    helper = blocks.helper_pump(corner, bias, oscillator.vlock)
+    log(f"helper pump: up {helper.up * 1e6:.1f} uA, down {helper.down * 1e6:.1f} uA, leak {helper.leak * 1e12:.0f} pA "
+        f"({helper.cpu:.0f} s)")
+    discriminator = blocks.discriminator(corner, bias, oscillator.vlock)
+    log(f"discriminator: dead zone {discriminator.dead_zone['up'] * 1e12:.1f} / {discriminator.dead_zone['down'] * 1e12:.1f} ps "
+        f"({discriminator.cpu:.0f} s)")
+    divider = blocks.divider(corner, bias)
+    log(f"divider: latch {divider.cml_delay * 1e12:.1f} ps, converter {divider.converter_delay * 1e12:.1f} ps, stages "
+        f"{', '.join(f'{delay * 1e12:.1f}' for delay in divider.stage_delays)} ps, retiming {divider.retime_delay * 1e12:.1f} ps "
+        f"({divider.cpu:.0f} s)")
+    sspd = blocks.sspd(corner, oscillator.amplitude, oscillator.vlock)
+    log(f"sspd: zero {sspd.zero * 1e12:.1f} ps, slope {sspd.slope * 1e-9:.2f} mV/ps, G_m {sspd.gm * 1e6:.2f} uS, "
+        f"T_p/T_ref {sspd.pump_ratio:.3f} ({sspd.cpu:.0f} s)")
+    return Blocks(bias, oscillator, network, helper, discriminator, divider, sspd)
+
+
+# THE LINEAR LOOP
+
+def linear_loop(measured):
+    sspd, network = measured.sspd, measured.loop_filter
+    return loop_model.Loop(slope=sspd.slope, gm=sspd.gm, pump_ratio=sspd.pump_ratio, resistor=network.resistor,
+                           c1=network.c1, c2=network.c2, kvco=measured.oscillator.kvco,
+                           pump_delay=max(sspd.pump_delay, 0.0), leak=network.leak)
+
+
+# THE REAL-NUMBER MODELS
+
+def model_parameters(measured, vdd):
+    """Parameters of the real-number models, SI units, under the names that the models read."""
+    oscillator, sspd, discriminator, divider = measured.oscillator, measured.sspd, measured.discriminator, measured.divider
+    values = {
+        "vdd": vdd,
+        "vmid": measured.bias.vmid,
+        "bias_startup_time": measured.bias.startup_time,
+        "vco_startup_time": oscillator.startup_time,
+        "vco_points": len(oscillator.controls),
+    }
+    for point, control in enumerate(oscillator.controls):
+        values[f"vco_vctrl_{point}"] = control
+    for band in range(16):
+        for point in range(len(oscillator.controls)):
+            values[f"vco_frequency_{band}_{point}"] = oscillator.table[band, point]
+    values.update({
+        "sampler_buffer_delay": sspd.buffer_delay,
+        "sspd_slope": sspd.slope,
+        "sspd_swing": sspd.swing,
+        "sspd_offset": sspd.zero + sspd.buffer_delay,
+        "sspd_gm": sspd.gm,
+        "sspd_pulse_width": sspd.pump_ratio * blocks.REFERENCE_PERIOD,
+        "pump_compliance": measured.helper.compliance,
+        "helper_current": 0.5 * (measured.helper.up + measured.helper.down),
+        "helper_leak": measured.helper.leak,
+        "dead_zone_up": discriminator.dead_zone["up"],
+        "dead_zone_down": discriminator.dead_zone["down"],
+        "lol_threshold_up": discriminator.lol_threshold["up"],
+        "lol_threshold_down": discriminator.lol_threshold["down"],
+        "activity_threshold_up": discriminator.activity_threshold["up"],
+        "activity_threshold_down": discriminator.activity_threshold["down"],
+        "pfd_reset_delay": discriminator.reset_pulse,
+        "flop_delay": discriminator.flop_delay,
+        "filter_r": measured.loop_filter.resistor,
+        "filter_c1": measured.loop_filter.c1,
+        "filter_c2": measured.loop_filter.c2,
+        "precharge_resistance": measured.loop_filter.precharge_resistance,
+        "filter_step": FILTER_STEP,
+        "sample_delay": sspd.sample_delay,
+        "replica_delay": sspd.replica_delay,
+        "cml_delay": divider.cml_delay,
+        "converter_delay": divider.converter_delay,
+        "tspc_retime_delay": divider.retime_delay,
+    })
+    for stage, delay in enumerate(divider.stage_delays):
+        values[f"tspc_stage_delay_{stage}"] = delay
+    return values
+
+
+def write_parameters(path, values):
+    bad = [name for name, value in values.items() if not np.isfinite(value)]
+    if bad:
+        raise RunError(f"model parameters {', '.join(bad)} are not finite")
+    Path(path).write_text("".join(f"{name} {value:.9g}\n" for name, value in values.items()))
+
+
+# THE LOGIC AROUND THE REAL-NUMBER MODELS
+
+# The cases of the logic bench that print the rows of this bench, and their figures.
+LOGIC_CASES = (("cold_start", "lock_time_us"), ("frequency_step", "flag_cycles"), ("lock_hold", "false_flags"))
+
+
+def compile_logic(folder):
+    try:
+        return logic_bench.compile_logic_bench(folder / "logic")
+    except logic_bench.BenchError as error:
+        raise RunError(f"logic bench: {error}") from None
+
+
+def logic_figures(compiled, parameters):
+    """Each row's figure from its case of the logic bench, run on this corner's parameters.
+
+    A case that fails on its own limits still gives its figure to the row. A case in which a model
+    refuses these parameters gives none, because the model no longer stands for the circuit.
+    """
+    figures = {}
+    for case, name in LOGIC_CASES:
+        failures, found, text = logic_bench.run_case(compiled, parameters, case)
+        (compiled.parent / f"{case}.log").write_text(text)
+        log(f"logic case {case}: {failures} failures" + (f", {name} {found[name]:g}" if name in found else ""))
+        refused = [line for line in text.splitlines() if line.startswith("MODEL ERROR")]
+        for line in text.splitlines():
+            if line.startswith(("FAIL", "MODEL ERROR")) or "did not finish" in line:
+                log(f"  {line}")
+        figures[f"{case}_failures"] = failures
+        if refused:
+            log(f"  the models refuse this corner's parameters, so {name} is not printed")
+        elif name in found:
+            figures[name] = found[name]
+        else:
+            log(f"  case {case} printed no {name}, so its row has no figure")
+    return figures
+
+
+def control_for(oscillator, band, frequency):
+    """vctrl at which the real-number oscillator, linear between the table's points, runs at frequency."""
+    controls, row = np.array(oscillator.controls), oscillator.table[band]
+    segment = int(np.clip(np.searchsorted(row, frequency) - 1, 0, len(row) - 2))
+    return float(controls[segment] + (frequency - row[segment]) * (controls[segment + 1] - controls[segment])
+                 / (row[segment + 1] - row[segment]))
+
+
+def model_phase_step(compiled, parameters, band, vctrl, error, cycles):
+    """Sampling instants and sampled errors (sampler buffer crossing after the instant) of the real-number
+    loop released error off, from the aligned reference edge on."""
+    plusargs = [f"+band={band}", f"+vctrl={vctrl:.9g}", f"+phase_error={error:.9g}", f"+cycles={cycles}"]
+    failures, _, text = logic_bench.run_case(compiled, parameters, "phase_step", plusargs)
+    (compiled.parent / "phase_step.log").write_text(text)
+    for line in text.splitlines():
+        if line.startswith(("FAIL", "MODEL ERROR")):
+            log(f"  {line}")
+    rows = []
+    for line in text.splitlines():
+        if line.startswith("sample "):
+            try:
+                rows.append([float(word) for word in line.split()[1:3]])
+            except (ValueError, IndexError):
+                raise RunError(f"phase step: unreadable line {line!r}") from None
+    if failures or len(rows) != cycles:
+        raise RunError(f"the real-number phase step failed ({failures} failures) or printed {len(rows)} of {cycles} samples")
+    return np.array(rows)
+
+
+# MODEL AGAINST TRANSISTORS
+
+RELEASE_SETTLE = 2              # reference cycles after release left out of the drift fit
+AGREEMENT_CYCLES = 20           # at least this many sampled cycles with the SSPD on
+
+
+def transistor_step(instants, errors, enabled, vco_frequency=3.2e9):
+    """The whole loop's sampled phase errors from the SSPD's first sampling instant on, and the
+    oscillator's frequency offset then, from the phase drift while only the silent helper was on."""
+    instants, errors = np.asarray(instants, float), np.asarray(errors, float)
+    after = instants > enabled
+    before = np.flatnonzero(~after)[RELEASE_SETTLE:]
+    if np.count_nonzero(after) < AGREEMENT_CYCLES:
+        raise RunError(f"{np.count_nonzero(after)} sampled cycles with the SSPD on, {AGREEMENT_CYCLES} are needed")
+    if len(before) < 4:
+        raise RunError("fewer than four cycles between release and the SSPD's enable to read the frequency")
+    drift = np.polyfit(instants[before], errors[before], 1)[0]
+    return errors[after], float(-drift * vco_frequency)
+
+
+def agreement_pct(model, transistors, zero, enabled=0):
+    """Largest difference between the two trajectories, as a share of the step the loop has to make.
+
+    That step is the transistor loop's error from the zero at its SSPD's first sample, index enabled,
+    because the phase drifts freely from release until then.
+    """
+    model, transistors = np.asarray(model, float), np.asarray(transistors, float)
+    if model.shape != transistors.shape or not 0 <= enabled < len(model):
+        raise RunError("the model and transistor trajectories differ in length or miss the SSPD's enable")
+    step = transistors[enabled] - zero
+    if abs(step) < 5e-12:
+        raise RunError(f"the loop starts {step * 1e12:.1f} ps from the SSPD's zero, too small a step to compare")
+    return float(100 * np.max(np.abs(model - transistors)) / abs(step))
+
+
+def compare(measured, loop, whole, compiled, parameters):
+    """Agreement of the real-number loop and of the linear loop with the whole transistor loop, all on the
+    tank's phase. The real-number loop starts from the same release with the same phase and frequency
+    error and goes through its own hand-over; the linear loop starts at the SSPD's enable."""
+    if whole.phase.ndim != 2 or whole.phase.shape[1] < 3:
+        raise RunError("the whole loop's phase has no column of tank crossings")
+    instants, tank = whole.release + whole.phase[:, 0], whole.phase[:, 2] * 1e-12
+    errors, frequency = transistor_step(instants, tank, whole.enabled)
+    sspd, oscillator = measured.sspd, measured.oscillator
+
+    linear = loop_model.phase_step(loop, len(errors), errors[0], frequency_error=frequency, zero=sspd.zero)
+    linear_pct = agreement_pct(linear, errors, sspd.zero)
+    predicted = lockmeter.tail(instants[instants > whole.enabled], linear * 1e12)
+    final, span, drift = predicted
+    log(f"linear loop at the run's end: {final - sspd.zero * 1e12:+.2f} ps from the zero, "
+        f"span {span:.2f} ps, drift {drift:+.2f} ppm over the last 0.2 us")
+
+    # A real-number loop that refuses these parameters gives no figure, and the row is left without one.
+    vctrl = control_for(oscillator, oscillator.band, 3.2e9 + frequency)
+    try:
+        rows = model_phase_step(compiled, parameters, oscillator.band, vctrl, tank[0] + sspd.buffer_delay, len(tank))
+    except RunError as error:
+        log(f"real-number phase step: {error}; agreement_pct is not printed")
+        return None, linear_pct, frequency, predicted
+    enabled = len(tank) - len(errors)
+    return (agreement_pct(rows[:, 1] - sspd.buffer_delay, tank, sspd.zero, enabled), linear_pct, frequency,
+            predicted)
+
+
+# FIGURES
+
+def model_figures(measured, loop):
+    oscillator, sspd, network, discriminator = measured.oscillator, measured.sspd, measured.loop_filter, measured.discriminator
+    return {
+        "bw_mhz": loop_model.bandwidth(loop) / 1e6,
+        "peaking_db": loop_model.peaking_db(loop),
+        "kpd_ua_per_rad": loop_model.detector_gain(loop) * 1e6,
+        "slope_mv_per_ps": sspd.slope * 1e-9,
+        "gm_us": sspd.gm * 1e6,
+        "pump_ratio": sspd.pump_ratio,
+        "kvco_mhz_per_v": oscillator.kvco / 1e6,
+        "filter_r_kohm": network.resistor / 1e3,
+        "filter_c1_pf": network.c1 * 1e12,
+        "filter_c2_pf": network.c2 * 1e12,
+        "sspd_zero_ps": sspd.zero_buffer * 1e12,
+        "sspd_zero_tank_ps": sspd.zero * 1e12,
+        "sspd_range_early_ps": sspd.range_early * 1e12,
+        "sspd_range_late_ps": sspd.range_late * 1e12,
+        "deadzone_min_ps": min(discriminator.dead_zone.values()) * 1e12,
+        "band": oscillator.band,
+        "vctrl_lock_v": oscillator.vlock,
+        "tank_amplitude_v": oscillator.amplitude,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="loop model fed by block measurements at the signoff corner")
+    parser.add_argument("mode", choices=("model", "loop"))
+    arguments = parser.parse_args(argv)
+    corner = pllrun.Corner.from_environment()
+
+    if arguments.mode == "loop":
+        measured, presets = pllrun.parallel(lambda: measure(corner), lambda: pllrun.slow_nodes(corner))
+    else:
+        measured = measure(corner)
+    loop = linear_loop(measured)
+    figures = model_figures(measured, loop)
+    parameters = corner.folder / PARAMETER_FILE
+    write_parameters(parameters, model_parameters(measured, corner.vdd))
+    log(f"real-number model parameters in {parameters}")
+    compiled = compile_logic(corner.folder)
+    figures.update(logic_figures(compiled, parameters))
+    if arguments.mode == "loop":
+        if not hasattr(pllrun, "whole_loop"):
+            raise RunError("bench/pllrun.py offers no whole_loop, so the transistor loop cannot run")
+        oscillator, sspd = measured.oscillator, measured.sspd
+        tuning = pllrun.Tuning(oscillator.band, oscillator.vlock, oscillator.kvco, None)
+        whole = pllrun.whole_loop(corner, tuning, sspd.zero_buffer * 1e12, presets, loop,
+                                  (sspd.range_early, sspd.range_late), shift=LOOP_VCTRL_SHIFT, log=log, name="loop")
+        figures.update(whole.figures)
+        real_number, figures["linear_agreement_pct"], frequency, predicted = compare(measured, loop, whole, compiled,
+                                                                                     parameters)
+        if real_number is not None:
+            figures["agreement_pct"] = real_number
+        figures["release_offset_ppm"] = frequency / 3.2e9 * 1e6
+        final, _, drift = predicted
+        figures["linear_from_zero_ps"] = final - sspd.zero * 1e12
+        figures["linear_drift_ppm"] = drift
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["blocks_cpu_s"] = measured.cpu
+    figures["cpu_s"] = used.ru_utime + used.ru_stime
+    pllrun.report(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    pllrun.bench("model", main)

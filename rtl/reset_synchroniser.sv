@@ -1,0 +1,22 @@
+// Reset that asserts at once and releases on the second clock edge.
+`timescale 1ps / 1ps
+
+module reset_synchroniser (
+    input  logic clock,
+    input  logic reset_n,
+    output logic synchronised_n
+);
+
+    logic first;
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            first          <= 1'b0;
+            synchronised_n <= 1'b0;
+        end else begin
+            first          <= 1'b1;
+            synchronised_n <= first;
+        end
+    end
+
+endmodule

@@ -8,9 +8,11 @@ TSPC divide-by-16, NOR-reset PFD, pulse-width discriminator and a plain pump) br
 the sampler's capture range and falls silent inside its dead zone. A small piece of SystemVerilog hands
 the loop over from the helper to the SSPD.
 
-Every analog block is a first-cut transistor schematic in xschem on the kit's devices. No block is
-drawn yet, and the sequencer, band search, models, noise and spur budgets are still to come (see
-`signoff/pending`).
+Every analog block is a transistor schematic in xschem on the kit's devices, and no block is drawn yet.
+Control logic in SystemVerilog (`rtl/`) sequences start-up, searches the band, hands the loop over,
+declares lock and watches the frequency. Real-number models of every block close the loop around it in
+Icarus, and a linear loop model gives bandwidth and peaking from the block benches at each corner. The
+noise and spur budgets and the layout are still to come (see `signoff/pending`).
 
 ## Block diagram
 
@@ -28,41 +30,75 @@ drawn yet, and the sequencer, band search, models, noise and spur budgets are st
 
 ## Results
 
-All figures are from ngspice 45 simulations of the schematics, since no layout is drawn or extracted.
-They come from the whole `signoff run signoff/pll.toml` that `.ci/run` made on a clean clone on
-2026-12-22, bench by bench as the last column names them. Corners are typical (tt, 1.2 V, 27 °C),
-slow (ss, 1.14 V, 105 °C) and fast (ff, 1.26 V, −40 °C).
+All figures are from ngspice 45 and Icarus simulations of the schematics, since no layout is drawn or
+extracted. The CI run on a clean clone of 2026-12-23 (started 06:33) made most of them; it had not ended
+when the figures were taken, because its settling runs take longer than CI allows (see the run time
+below), so it printed no verdict. Figures from other runs name them. The real-number and linear models
+are fed by block measurements at the same corner. Corners are typical (tt, 1.2 V, 27 °C), slow (ss,
+1.14 V, 105 °C) and fast (ff, 1.26 V, −40 °C).
 
 | figure | limit | typical | slow | fast | run |
 |---|---|---|---|---|---|
-| lowest frequency, GHz | at most 3.12 | 2.919 | 2.798 | 3.071 | vco bench, schematic |
-| highest frequency, GHz | at least 3.28 | 3.482 | 3.317 | 3.671 | vco bench, schematic |
-| least band overlap, % of a step | at least 30 | 132 | 108 | 158 | vco bench, schematic |
-| vctrl margin after temperature drift, mV | at least 0 (own row) | 152 | 238 | 236 | vco bench, schematic |
-| dead zone, reference leads / feedback leads, ps | 40 to 130 | 80.0 / 81.3 | 93.8 / 94.3 | 69.5 / 70.8 | discriminator bench, schematic |
-| dead zone over 10 mismatch seeds, ps | 40 to 130 | 72.3 to 90.5 | | | discriminator bench, schematic |
-| missed loss-of-lock flags | 0 | 0 | 0 | 0 | discriminator bench, schematic |
-| loop locked, 1.2 µs after a 60 ps phase error | 1 | 1 | 1 | 1 | loop bench, schematic |
-| power, mW | at most 36 | 18.9 | 17.4 | 19.9 | loop bench, schematic |
-| PFD residual, ps | ±20 (own row) | −23.1 | −16.8 | −19.1 | ten_cycles bench, schematic |
-| PFD residual after 1.2 µs in lock, ps | none | −35.1 | −36.4 | −25.0 | loop bench, schematic |
-| output swing, differential peak, V | none | 0.744 | 0.709 | 0.731 | loop bench, schematic |
-| ten cycles: count / sign | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | ten_cycles bench, schematic |
-| settling from one VCO period and 0.05 % off | 1 | 0 | 0 | 0 | settling bench, fitted oscillator and dividers, other blocks schematic |
+| lowest frequency, GHz | at most 3.12 | 2.928 | 2.806 | 3.080 | vco bench, schematic, CI run 2026-12-23 |
+| highest frequency, GHz | at least 3.28 | 3.494 | 3.330 | 3.682 | vco bench, schematic, CI run 2026-12-23 |
+| least band overlap, % of a step | at least 30 | 128.9 | 103.9 | 158.2 | vco bench, schematic, CI run 2026-12-23 |
+| vctrl margin after temperature drift, mV | at least 0 (own row) | 227.7 | 157.0 | 232.9 | vco bench, schematic, CI run 2026-12-23 |
+| least reach of a band, band steps | at least 2 (own row) | 2.37 | 2.11 | 2.70 | vco bench, schematic, CI run 2026-12-23 |
+| collector voltage while conducting, V | at most 1.4 (own row) | 1.43 | 1.34 | 1.54 | vco bench, schematic, CI run 2026-12-23 |
+| dead zone, reference leads / feedback leads, ps | 40 to 130 | 80.9 / 86.1 | 91.4 / 98.3 | 73.1 / 77.2 | discriminator bench, schematic, CI run 2026-12-23 |
+| dead zone over 10 mismatch seeds, ps | 40 to 130 | 68.6 to 91.1 | | | discriminator bench, schematic, CI run 2026-12-23 |
+| missed loss-of-lock flags | 0 | 0 | 0 | 0 | discriminator bench, schematic, CI run 2026-12-23 |
+| activity threshold past the pump's edge, ps | at least 0 (own row) | 6.7 to 8.1 | 5.3 to 9.8 over the corners | | discriminator bench, schematic, CI run 2026-12-23 |
+| worst idle leak into vctrl, pA | at most 50 (own row) | 9.9 | 4.9 | 23.6 | discriminator bench, schematic, CI run 2026-12-23 |
+| pump charge 10 ps past the edge against I·Δt, % | ±30 (own row) | 379 | 502 | 284 | discriminator bench, schematic, CI run 2026-12-23 |
+| closed-loop bandwidth, MHz | 2 to 5 | 2.80 | 4.28 | 3.95 | model bench (linear model fed by block benches), CI run 2026-12-23 |
+| closed-loop peaking, dB | at most 1.5 | 0.76 | 0.60 | 0.72 | model bench, CI run 2026-12-23 |
+| lock from cold start, band search included, µs | at most 20 | 8.71 | 9.87 | 7.69 | model bench (real-number models and RTL), CI run 2026-12-23 |
+| 0.5 % frequency error flagged after, cycles | at most 1024 | 909 | 909 | 909 | model bench, CI run 2026-12-23 |
+| false frequency flags over 20,000 cycles in lock | 0 | 0 | 0 | 0 | model bench, CI run 2026-12-23 |
+| logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | logic bench (model, typical parameters), 2026-12-23 |
+| loop locked under the stricter meter | 1 | 0 | 1 | 0 | loop bench, schematic, signoff sim 2026-12-23 after the CI run |
+| power in lock, mW | at most 36 | 21.17 | 19.43 | 22.36 | loop bench, schematic, signoff sim 2026-12-23 after the CI run |
+| PFD residual in lock, ps | ±20 (own row) | −12.2 | +0.2 | −8.5 | loop bench, schematic, signoff sim 2026-12-23 after the CI run |
+| model against transistors on the phase step, % | at most 20 | 29.8 | 23.6 | 50.9 | loop bench, schematic and real-number model, signoff sim 2026-12-23 after the CI run |
+| output swing, differential peak, V | none | 0.743 | 0.702 | 0.730 | loop bench, schematic, signoff sim 2026-12-23 after the CI run |
+| settling run locked (fitted oscillator and dividers) | 1 | 1 | not run | not run | settling bench, schematic, signoff sim 2026-12-23 after the CI run |
+| ten cycles: count / sign | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | ten_cycles bench, schematic, signoff sim 2026-12-23 after the CI run |
+| PFD residual over ten cycles, ps | none | −10.4 | +5.6 | −7.5 | ten_cycles bench, schematic, signoff sim 2026-12-23 after the CI run |
+| PFD error with the sampler on its zero, ps | none | −10.0 | −7.8 | −6.9 | alignment bench, schematic, 2026-12-23 |
 
-The whole loop locks with the SSPD in control and the helper silent, and it holds the sampled phase
-about 20 ps before the tank crossing, where the SSPD's own offset puts it. That offset adds to the
-replica's residual of −15 to −17 ps (open loop), so the PFD error in lock is about −35 ps, well inside
-the 70 to 94 ps dead zone. The lock transient (`doc/lock.png`, from this run's typical loop) and the
-tuning curves (`doc/tuning.png`, from the vco bench logs of an earlier CI run of the same circuits)
-are generated by `tools/plots.py`.
+The loop and ten_cycles figures come from one run of each bench at each corner by `signoff sim`
+after the CI run, once the oscillator's start-up kick was cancelled (design notes). The slow loop
+locks. Typical and fast end 0.6 and 2.6 ps from the SSPD's zero but still drift +7.0 and +4.1 ppm on
+the filter's slow tail, because the release plan's run is too short where the linear loop is off. The
+settling run at typical locked on the right point from one VCO period and 500 ppm off, in 7,961 CPU s;
+at slow and fast it was not run. `signoff/pending`
+lists every row that is not met or not measured, with its reason.
+The crossed corners are in `doc/crossings.rst`. `doc/lock.png` shows the typical loop run of the CI
+run (sampled phase error and vctrl), and `doc/tuning.png` the tuning curves from the vco bench logs of the first
+loop's CI run; `tools/plots.py` generates both.
 
-The settling runs did not lock at any corner. The helper parked at the edge of its dead zone (PFD error −70,
-−78 and −63 ps at typical, slow and fast) with an output every cycle, so the hand-over never enabled the SSPD. The
-way out belongs to the sequencer, which is not built yet.
-The CI run prints every row at every corner, and `signoff/pending` lists each one that is not met
-yet, with its reason. Jitter, spur, bandwidth and lock time have no figure yet, because their benches
-and the model are not built.
+### Run time
+
+CPU seconds of each bench at one corner, all its ngspice runs together (`cpu_s`, or the sum of its
+logged runs where the bench stopped), from the CI run of 2026-12-23 on 8 cores unless named.
+
+| bench | typical | slow | fast | note |
+|---|---|---|---|---|
+| loop | 4722 | 4286 | 5599 | signoff sim after the CI run, 2026-12-23; closed runs of 0.51 to 0.65 µs. The CI run read 5484 at typical |
+| settling | 7961 | | | signoff sim after the CI run, 2026-12-23, 2.3 CPU s a simulated ns for its 3.05 µs; in the CI run it did not end |
+| ten_cycles | 2546 | 2213 | 2948 | signoff sim after the CI run, 2026-12-23; closed run of 250 ns |
+| vco | about 1250 | about 1250 | about 1250 | 21 minutes of wall time each |
+| model | 798 | 788 | 828 | |
+| discriminator | 349 | 258 | 325 | 2026-12-22, and ten mismatch samples at typical |
+| logic | 237 | | | no corner, 2026-12-23 |
+
+At these rates the whole CI run needs about 55,000 CPU s, more than 8 cores give in 120 minutes, so no
+whole run has ended on these circuits. The settling run alone cannot end inside CI's limit: the lock
+meter is first met about 3 µs after release (real-number model, started one VCO period off), and the
+whole settling run at typical took 7,961 CPU s (signoff sim, 2026-12-23), more than CI's 7,200 s for
+the whole run. The design notes ("CI time") give the measurements
+(`signoff/pending`, `ci_time`).
 
 ## Tools
 
@@ -70,18 +106,22 @@ The project needs these on the machine:
 
 - `signoff`, the sign-off command (`signoff help`). Only a last line of SIGNOFF PASS is signed off.
   SIGNOFF OPEN means that everything that failed stands on the pending list.
-- ngspice 45, xschem and Icarus Verilog, with the IHP SG13G2 kit under `$PDK_ROOT`.
+- ngspice 45, xschem, Icarus Verilog 13, Verilator and Yosys (with read_slang), with the IHP SG13G2 kit
+  under `$PDK_ROOT`.
 - Python 3 with the packages in `requirements.txt` (matplotlib only for `tools/plots.py`).
 
 ## Use
 
 ```
-make loop       # the whole transistor loop at the typical corner, printing its lock figures
-make test       # unit tests, then signoff run on every configuration in signoff/
+make test        # unit tests, then signoff run on every configuration in signoff/ (what CI runs)
+make loop        # the whole transistor loop at the typical corner, with the model's agreement
+make blocks      # block benches that no row reads (CORNER=typ, slow or fast)
+make crossings   # each block's shortest bench at the crossed corners, outside CI
+make thresholds  # the discriminator's thresholds on the ten mismatch seeds at typical, outside CI
 ```
 
-`make loop` takes 50 to 70 minutes of one core. `make test` is what CI runs (`.ci/run`), and it
-runs every bench at every corner in parallel.
+`make test` is what CI runs (`.ci/run`). It runs every bench at every corner in parallel, in the order
+of the rows that read them, and every bench prints the CPU time of all its simulations as `cpu_s`.
 
 ## Layout of the repository
 
@@ -89,9 +129,10 @@ runs every bench at every corner in parallel.
 |---|---|
 | `xschem/` | one schematic per leaf block, each size with its reason |
 | `spice/` | the coil model and the top level `pll_analog.spice` with its wire loads |
-| `rtl/` | the SSPD hand-over logic |
-| `bench/` | ngspice decks and the loop, settling and ten-cycle scripts with their measurements |
+| `rtl/` | the control logic: sequencer, band search, register port, frequency monitor, hand-over |
+| `model/` | linear loop model, block measurements, real-number models and the logic's closed-loop bench |
+| `bench/` | ngspice decks, the loop, settling and ten-cycle scripts, and the block benches' configuration |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
-| `tests/` | unit tests of our own measurements, RTL testbench, planted faults and test inputs |
+| `tests/` | unit tests of our own measurements, RTL testbenches, planted faults and test inputs |
 | `tools/` | netlist lint and the plot generator |
 | `doc/` | datasheet, design review and design notes |
