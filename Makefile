@@ -52,6 +52,13 @@ BLOCK_BENCHES := vco_core sspd divider ref_buffer pfd bias output_buffer alignme
 blocks: all
 	signoff sim bench/blocks.toml $(BLOCK_BENCHES) --corner $(CORNER) --out build/blocks/$(CORNER)
 
+# SETTLING STEP
+# The settling run's 15 ps step against the kit's 5 ps over the same window after release, at one
+# corner, outside the CI and `make test`: held voltages, distance from the zero, drift and hand-over.
+.PHONY: settling-step
+settling-step: all
+	signoff sim bench/blocks.toml settling_step --corner $(CORNER) --out build/settling_step/$(CORNER)
+
 # CROSSINGS
 # Each block's shortest bench once at the crossed corners of bench/crossings.toml, outside the CI
 # and `make test`. Two runs go at a time.

@@ -3,7 +3,7 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -721,20 +721,32 @@ class Loop:
         return self.run(f"closed loop, band {self.band}", name, list(edges) + list(later), stop, probes,
                         release=release, sspd_on=sspd_on)
 
-    def settle_frequency(self, gain, log, shift=0.0, tolerance=FREQUENCY_TOLERANCE):
+    def settle_frequency(self, gain, log, shift=0.0, tolerance=FREQUENCY_TOLERANCE, accepted=ACCEPTED_ERROR,
+                         probe=None):
         """One open-loop run over the pre-roll, and a trim of vctrl if the oscillator of the whole loop
         would settle further than tolerance from 3.2 GHz; returns the last run, which alignment reads.
 
         shift is the known difference between the whole loop's vctrl at 3.2 GHz and the tuning's, V.
-        A trim that leaves more than ACCEPTED_ERROR is followed by one more, on the gain between the two
+        A trim that leaves more than accepted is followed by one more, on the gain between the two
         runs. The frequency error left, which the helper must then pull in, is kept in
-        self.frequency_error (Hz, fast positive).
+        self.frequency_error (Hz, fast positive). With probe (V), the first run has a twin at vctrl + probe
+        beside it, and the first trim goes by the gain between the two.
         """
         self.vctrl += shift
         previous = None
         for attempt in range(3):
             self.aligned = f"open_{attempt}"
-            columns, edges = self.open(self.aligned)
+            if attempt == 0 and probe:
+                twin = replace(self, vctrl=self.vctrl + probe)
+                (columns, edges), (twin_columns, _) = parallel(lambda: self.open(self.aligned),
+                                                               lambda: twin.open("open_probe"))
+                found, vctrl = open_frequency(twin_columns)
+                held = settled_control(twin_columns)
+                previous = (found + gain * (held - vctrl), held)
+                log(f"open loop probe: preset {twin.vctrl:.4f} V, {previous[0] / 1e9:.6f} GHz once vctrl reaches C1 "
+                    f"at {held:.4f} V (run open_probe)")
+            else:
+                columns, edges = self.open(self.aligned)
             found, vctrl = open_frequency(columns)
             held = settled_control(columns)
             settled = found + gain * (held - vctrl)
@@ -743,9 +755,9 @@ class Loop:
                 f"{settled / 1e9:.6f} GHz once vctrl reaches C1 at {held:.4f} V, "
                 f"{self.frequency_error / TARGET_FREQUENCY * 1e6:+.1f} ppm (run {self.aligned})")
             error = abs(self.frequency_error) / TARGET_FREQUENCY
-            if error < tolerance or (attempt == 1 and error <= ACCEPTED_ERROR) or attempt == 2:
+            if error < tolerance or (attempt == 1 and error <= accepted) or attempt == 2:
                 break
-            # The second trim goes by the gain that the two runs show, where the tuning's was wrong.
+            # A trim after two runs goes by the gain that they show, where the tuning's was wrong.
             step = gain
             if previous is not None and held != previous[1]:
                 measured = (settled - previous[0]) / (held - previous[1])
@@ -805,27 +817,48 @@ def rising_time(columns, name, vdd, after):
     return float(found[0]) if len(found) else float("nan")
 
 
-# THE RELEASE PLAN
+# THE RELEASE
 
 # The logic enables the SSPD after 16 quiet cycles, at the 17th falling reference edge after the helper
 # request, so its first sample is the 17th sampling instant after release.
 ENABLE_CYCLES = 17
-RELEASE_STEPS = np.arange(20e-12, 61e-12, 5e-12)        # s from the SSPD's zero at enable, either sign
-PREFERRED_STEP = 30e-12
-SHORTEST_RUN = 0.5e-6
-LONGEST_RUN = 1.2e-6
-PLANNED_DRIFT = lockmeter.DRIFT_LIMIT / 2                # ppm over the meter's window
-PLANNED_FINAL = lockmeter.ZERO_BOUND / 4                 # ps from the zero at the end
-FREQUENCY_DOUBT = 10e-6                                  # of the open loop's settled frequency estimate
+RELEASE_STEP = 20e-12               # s from the SSPD's zero at its first sample
+LOOP_CYCLES = 70                    # reference cycles simulated after release, whatever happens
+PRESET_TOLERANCE = 10e-6            # of the open loop against 3.2 GHz, where the closed run starts
+OPEN_PROBE = 0.015                  # V, the first open run's twin, for the whole loop's own gain
 
 
 @dataclass
-class Plan:
+class Release:
     step: float                 # s, phase error from the zero at the SSPD's first sample
-    release: float              # s, sampled error at release, on the alignment's terms
-    duration: float             # s after release
-    drift: float                # ppm, predicted over the meter's window, worst of the frequency doubt
-    final: float                # ps, predicted last error from the zero
+    offset: float               # s, sampled error at release, on the alignment's terms
+    pfd: float                  # s, PFD error at release, divided late positive
+    threshold: float            # s, loss-of-lock threshold on the side of pfd
+
+
+def release_error(zero, residual, frequency_error, lol, ranges):
+    """The sampled error at release that leaves RELEASE_STEP from the SSPD's zero at its first sample.
+
+    zero is in ps, residual the open loop's PFD error with the sampler on its crossing (s), frequency_error
+    in Hz (fast positive), lol the loss-of-lock thresholds by side ("up": the reference leads, so divided
+    late), ranges the SSPD's correct-sign range early and late of the zero (s). The step takes the side that
+    brings the PFD error nearer its own zero. A release whose PFD error reaches the lol threshold would set
+    lol_flop and the activity flop and turn the run into a re-acquisition, so it raises.
+    """
+    before = -frequency_error / TARGET_FREQUENCY * ENABLE_CYCLES * REFERENCE_PERIOD
+    centre = zero * 1e-12 - before
+    step = -RELEASE_STEP if residual + centre > 0 else RELEASE_STEP
+    early, late = ranges
+    if not -early / 2 <= step <= late / 2:
+        raise RunError(f"a {step * 1e12:+.0f} ps step leaves the SSPD's correct-sign range of "
+                       f"{-early * 1e12:.0f} to {late * 1e12:.0f} ps by less than half")
+    offset = centre + step
+    pfd = residual + offset
+    threshold = lol["up" if pfd > 0 else "down"]
+    if abs(pfd) >= threshold:
+        raise RunError(f"the release puts {pfd * 1e12:+.1f} ps on the PFD, at or past its loss-of-lock threshold "
+                       f"of {threshold * 1e12:.1f} ps on that side")
+    return Release(step, offset, pfd, threshold)
 
 
 def predicted_window(errors, cycles):
@@ -838,47 +871,11 @@ def predicted_window(errors, cycles):
     return drift, final
 
 
-def plan_release(linear, zero, frequency_error, ranges):
-    """The release error and run length at which the linear loop predicts the meter's settling.
-
-    The phase step and the frequency error that the SSPD takes over both load the slow closed-loop pole
-    (tau about 0.7 us), with opposite signs for a late step on a slow oscillator, so the step is
-    chosen with the run length. zero is in ps, frequency_error in Hz (fast positive), ranges the SSPD's
-    correct-sign range early and late of the zero, s. The helper is silent until the SSPD's enable, so
-    the release error is the step plus the drift of the frequency error over ENABLE_CYCLES.
-    """
-    cycles = np.arange(int(SHORTEST_RUN / REFERENCE_PERIOD), int(LONGEST_RUN / REFERENCE_PERIOD) + 1)
-    early, late = ranges
-    candidates = []
-    for step in np.concatenate([RELEASE_STEPS, -RELEASE_STEPS]):
-        if not -early / 2 <= step <= late / 2:
-            continue
-        tracks = [loop_model.phase_step(linear, cycles[-1] - ENABLE_CYCLES + 1, zero * 1e-12 + step,
-                                        frequency_error=frequency_error + doubt * TARGET_FREQUENCY,
-                                        zero=zero * 1e-12) * 1e12
-                  for doubt in (0.0, -FREQUENCY_DOUBT, FREQUENCY_DOUBT)]
-        for count in cycles:
-            windows = [predicted_window(track, count) for track in tracks]
-            drift = max(abs(found) for found, _ in windows)
-            final = windows[0][1] - zero
-            if drift <= PLANNED_DRIFT and abs(final) <= PLANNED_FINAL:
-                candidates.append((count, abs(step - PREFERRED_STEP), step, drift, final))
-                break
-    if not candidates:
-        raise RunError(f"no release step of {RELEASE_STEPS[0] * 1e12:.0f} to {RELEASE_STEPS[-1] * 1e12:.0f} ps "
-                       f"settles to {PLANNED_DRIFT:g} ppm within {LONGEST_RUN * 1e6:g} us in the linear loop "
-                       f"at {frequency_error / TARGET_FREQUENCY * 1e6:+.1f} ppm")
-    count, _, step, drift, final = min(candidates)
-    before = -frequency_error / TARGET_FREQUENCY * ENABLE_CYCLES * REFERENCE_PERIOD
-    return Plan(step, zero * 1e-12 + step - before, count * REFERENCE_PERIOD, drift, final)
-
-
 # THE WHOLE TRANSISTOR LOOP
 
 LOOP_PROBES = [PROBES[name] for name in (
     "v(sample_clock)", "v(sb_p)", "v(sb_n)", "v(divided)", "v(up_out)", "v(dn_out)", "v(pfd_reference)",
     "v(vctrl)", "v(sspd_enable)", "v(clk_out_p)", "v(clk_out_n)", "i(vdd)")] + ["v(xpll.tank_p)", "v(xpll.tank_n)"]
-RELEASE_TOLERANCE = 25e-6           # of the open loop against 3.2 GHz, beyond which the whole loop trims
 
 
 @dataclass
@@ -890,48 +887,72 @@ class WholeLoop:
                                 # the sampler buffer and at the tank, both in ps
 
 
-def whole_loop(corner, tuning, zero, presets, linear, ranges, shift=0.0, log=log, name="loop"):
-    """The whole transistor loop at the corner from a tuned band and vctrl.
+@dataclass
+class Prepared:
+    """The loop preset within PRESET_TOLERANCE of 3.2 GHz and its last open run, which alignment reads."""
+    loop: Loop
+    columns: dict
+    edges: list
+    cpu: float                  # CPU s of the kick and open runs
 
-    zero is the SSPD's own zero at the corner in ps (oscillator crossing after the sampling instant),
-    linear the loop_model.Loop of the corner and ranges the SSPD's correct-sign range (early, late, s),
-    from which plan_release takes the release error and the run length. shift is the known offset of
-    the whole loop's vctrl at 3.2 GHz from the tuning's, V. The figures come from the last 20 cycles.
-    """
+
+def prepare_loop(corner, tuning, presets, shift=0.0, log=log):
+    """The start-up kick's cancellation and the open runs that trim the preset. These need only the band,
+    vctrl and gain, so they can run while the other blocks are measured."""
     cpu = cpu_total()
     kicked = startup_presets(corner, tuning.band, tuning.vctrl + shift, presets)
     log(f"start-up kick: {', '.join(f'{node} {value:.4f} V' for node, value in kicked.items())} (run kick)")
     loop = Loop(corner, tuning.band, tuning.vctrl, presets={**presets, **kicked})
-    columns, edges = loop.settle_frequency(tuning.gain, log, shift, RELEASE_TOLERANCE)
-    plan = plan_release(linear, zero, loop.frequency_error, ranges)
-    first, residual = alignment(columns, corner.vdd, edges, plan.release)
-    log(f"release at {first * 1e9:.3f} ns, {plan.release * 1e12:.1f} ps, so {plan.step * 1e12:+.0f} ps from the zero "
-        f"at the SSPD's enable; run {plan.duration * 1e6:.2f} us after release, for which the linear loop predicts "
-        f"{plan.drift:.2f} ppm over the last {lockmeter.PHASE_WINDOW * 1e6:g} us and {plan.final:+.2f} ps from the "
-        f"zero; open-loop PFD residual {residual * 1e12:.1f} ps (run {loop.aligned})")
+    columns, edges = loop.settle_frequency(tuning.gain, log, shift, PRESET_TOLERANCE, accepted=PRESET_TOLERANCE,
+                                           probe=OPEN_PROBE)
+    return Prepared(loop, columns, edges, cpu_total() - cpu)
 
-    stop = first + plan.duration
+
+def whole_loop(corner, tuning, prepared, zero, linear, ranges, lol, log=log, name="loop"):
+    """The whole transistor loop at the corner from a prepared preset, LOOP_CYCLES after release.
+
+    zero is the SSPD's own zero at the corner in ps (oscillator crossing after the sampling instant),
+    linear the loop_model.Loop of the corner, ranges the SSPD's correct-sign range (early, late, s) and
+    lol the discriminator's loss-of-lock thresholds (s, by side). The figures come from the last 20 cycles.
+    """
+    cpu = cpu_total()
+    loop, columns, edges = prepared.loop, prepared.columns, prepared.edges
+    _, residual = alignment(columns, corner.vdd, edges, 0.0)
+    release = release_error(zero, residual, loop.frequency_error, lol, ranges)
+    first, _ = alignment(columns, corner.vdd, edges, release.offset)
+    track = loop_model.phase_step(linear, LOOP_CYCLES - ENABLE_CYCLES + 1, zero * 1e-12 + release.step,
+                                  frequency_error=loop.frequency_error, zero=zero * 1e-12) * 1e12
+    drift, final = predicted_window(track, LOOP_CYCLES)
+    log(f"release at {first * 1e9:.3f} ns, {release.offset * 1e12:.1f} ps, so {release.step * 1e12:+.0f} ps from the "
+        f"zero at the SSPD's enable and {release.pfd * 1e12:+.1f} ps on the PFD against its loss-of-lock threshold of "
+        f"{release.threshold * 1e12:.1f} ps; open-loop PFD residual {residual * 1e12:.1f} ps (run {loop.aligned}); "
+        f"the linear loop predicts {drift:+.2f} ppm and {final - zero:+.2f} ps from the zero at the run's end")
+
+    stop = first + LOOP_CYCLES * REFERENCE_PERIOD
     data = loop.closed(edges, reference_edges(first, stop), stop, name, LOOP_PROBES)
     columns = waveforms(data, LOOP_PROBES)
     window = stop - lockmeter.REFERENCE_CYCLES * REFERENCE_PERIOD
-    figures = lockmeter.assess(columns, corner.vdd, first, zero, release_error=plan.release * 1e12,
+    figures = lockmeter.assess(columns, corner.vdd, first, zero, release_error=release.offset * 1e12,
                                supplies=["i(vdd)"], window=(window, stop), enable="v(sspd_enable)")
     figures["pfd_residual_ps"] = pfd_residual(columns, corner.vdd, window) * 1e12
     figures["output_swing_v"] = swing(columns, window)
     figures["open_residual_ps"] = residual * 1e12
+    figures["release_step_ps"] = release.step * 1e12
+    figures["release_pfd_ps"] = release.pfd * 1e12
+    figures["lol_threshold_ps"] = release.threshold * 1e12
     figures["band"] = tuning.band
     figures["vctrl_start_v"] = loop.vctrl
     figures["open_error_ppm"] = loop.frequency_error / TARGET_FREQUENCY * 1e6
-    figures["run_us"] = plan.duration * 1e6
-    figures["predicted_drift_ppm"] = plan.drift
-    figures["cpu_s"] = cpu_total() - cpu
-    log(f"loop figures from run {name} ({corner.name}, {plan.duration * 1e6:g} us after release), "
+    figures["run_us"] = LOOP_CYCLES * REFERENCE_PERIOD * 1e6
+    figures["predicted_drift_ppm"] = drift
+    figures["loop_cpu_s"] = cpu_total() - cpu + prepared.cpu
+    log(f"loop figures from run {name} ({corner.name}, {LOOP_CYCLES * REFERENCE_PERIOD * 1e6:g} us after release), "
         f"window {window * 1e6:.3f} to {stop * 1e6:.3f} us")
 
     difference = columns["v(sb_p)"] - columns["v(sb_n)"]
     instants, errors = lockmeter.sampled_phase_error(columns["time"], columns["v(sample_clock)"], difference,
                                                      corner.vdd / 2)
-    instants, errors = lockmeter.phase_track(instants, errors, first, plan.release * 1e12)
+    instants, errors = lockmeter.phase_track(instants, errors, first, release.offset * 1e12)
 
     # The sampler kicks the buffer's crossing back by up to 8 ps, so the tank's own phase comes too.
     tank = lockmeter.crossings(columns["time"], columns["v(xpll.tank_p)"] - columns["v(xpll.tank_n)"], 0.0, rising=True)

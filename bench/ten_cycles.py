@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import resource
 import sys
 from pathlib import Path
 
@@ -11,59 +12,117 @@ import lockmeter    # noqa: E402
 import pllrun       # noqa: E402
 from pllrun import log  # noqa: E402
 
-CYCLES = 10                 # in lock, for the count
-STEP_CYCLES = 5             # after each phase step, for the sign
+# Four cycles in lock give one cycle for the start and a three-cycle trend of the filter, as long as each
+# step, so the trend and both steps are read over windows of the same length.
+CYCLES = 4                  # in lock
+STEP_CYCLES = 3             # after each phase step
+TOTAL_CYCLES = CYCLES + 2 * STEP_CYCLES
 STEP = 20e-12               # the reference moves this much earlier, then as much later
 LEAST_MOVE = 0.5            # of the filter's move that the SSPD's measured gain predicts for each step
+# The slow nodes start from the quiet run, so the pre-roll only has to start the oscillator and settle the
+# reference buffer. The alignment reads the delays of the last pre-roll edge, and at the second edge the
+# sampling instant is still 5 ps early and pfd_reference 50 ps late (typical), so three edges are kept.
+PREROLL = 30e-9
+FREQUENCY_WINDOW = 10e-9    # last part of the open run that gives its frequency
+TRIM_LIMIT = 150e-6         # of the open loop against 3.2 GHz, beyond which vctrl is trimmed once
 PROBES = [pllrun.PROBES[name] for name in (
     "v(sample_clock)", "v(sb_p)", "v(sb_n)", "v(divided)", "v(up_out)", "v(dn_out)", "v(pfd_reference)",
     "v(vctrl)")] + [f"v(xpll.xlf.{pllrun.FILTER_NODE})"]
 
 
 def schedule(first):
-    """Reference edges: ten cycles on the lock point, then the oscillator crossing STEP after the
-    sampling instant (a late oscillator), then STEP before it (an early one)."""
+    """Reference edges: CYCLES on the lock point, then the oscillator crossing STEP after the sampling
+    instant (a late oscillator), then STEP before it (an early one)."""
     period = pllrun.REFERENCE_PERIOD
-    edges = [first + cycle * period for cycle in range(CYCLES)]
-    edges += [first + cycle * period - STEP for cycle in range(CYCLES, CYCLES + STEP_CYCLES)]
-    edges += [first + cycle * period + STEP for cycle in range(CYCLES + STEP_CYCLES, CYCLES + 2 * STEP_CYCLES)]
-    return edges
+    shifts = [0.0] * CYCLES + [-STEP] * STEP_CYCLES + [STEP] * STEP_CYCLES
+    return [first + cycle * period + shift for cycle, shift in enumerate(shifts)]
+
+
+def window_marks(first):
+    """Reference edges that bound the trend in lock, the late step and the early step."""
+    period = pllrun.REFERENCE_PERIOD
+    return [first + cycle * period for cycle in (CYCLES - STEP_CYCLES, CYCLES, CYCLES + STEP_CYCLES, TOTAL_CYCLES)]
 
 
 def filter_moves(columns, first, c1, c2):
-    """Change of the filter's charge, as volts on C1 and C2 together, over the last STEP_CYCLES of the
-    locked cycles and over each step.
+    """Change of the filter's charge, as volts on C1 and C2 together, over the last STEP_CYCLES in lock
+    and over each step.
 
-    The pump charges C2 at once and C1 through R with R x C2, about 40 ns, as long as a step, so the
+    The pump charges C2 at once and C1 through R with R x C2, about 40 ns, longer than a step, so the
     charge of both is read. vctrl is averaged over the nanosecond before each reference edge, where no
     pump runs, to drop the varactors' ripple.
     """
-    period = pllrun.REFERENCE_PERIOD
     time = columns["time"]
     charges = []
-    for cycle in (CYCLES - STEP_CYCLES, CYCLES, CYCLES + STEP_CYCLES, CYCLES + 2 * STEP_CYCLES):
-        mark = first + cycle * period
+    for mark in window_marks(first):
         before = (time >= mark - 1e-9) & (time < mark)
-        if np.count_nonzero(before) < 2:
+        if np.count_nonzero(before) < 2 or time[-1] < mark - pllrun.STEP:
             raise pllrun.RunError(f"no samples of vctrl in the nanosecond before {mark:g} s")
         held = np.interp(mark, time, columns[f"v(xpll.xlf.{pllrun.FILTER_NODE})"])
         charges.append((c1 * held + c2 * float(np.mean(columns["v(vctrl)"][before]))) / (c1 + c2))
     return np.diff(charges)
 
 
-def expected_move(slope, gm, pump_ratio, capacitance):
-    """Move of the filter's voltage over STEP_CYCLES for a STEP of phase error held open loop, V."""
+def expected_move(slope, gm, pump_ratio, capacitance, cycles=STEP_CYCLES):
+    """Move of the filter's voltage over cycles for a STEP of phase error held open loop, V."""
     charge = slope * STEP * gm * pump_ratio * pllrun.REFERENCE_PERIOD
-    return charge * STEP_CYCLES / capacitance
+    return charge * cycles / capacitance
 
 
 def sign_check(held, late, early, expected):
-    """A late oscillator must raise the filter and an early one lower it, each against the locked trend and by
-    at least LEAST_MOVE of the expected move; returns the verdict and both moves as shares of it."""
+    """A late oscillator must raise the filter and an early one lower it, each against the trend in lock and
+    by at least LEAST_MOVE of the expected move; returns the verdict and both moves as shares of it."""
     if not expected > 0:
-        raise pllrun.RunError(f"the expected move of C1 is {expected * 1e3:g} mV, not positive")
+        raise pllrun.RunError(f"the expected move of the filter is {expected * 1e3:g} mV, not positive")
+    if not all(np.isfinite([held, late, early])):
+        raise pllrun.RunError(f"the filter moved {held!r} / {late!r} / {early!r} V")
     raised, lowered = (late - held) / expected, (held - early) / expected
     return raised >= LEAST_MOVE and lowered >= LEAST_MOVE, raised, lowered
+
+
+def count_check(counts):
+    """Every divided cycle of the run, the steps included, must hold DIVIDE_RATIO oscillator cycles. A 20 ps
+    step is a sixteenth of an oscillator period, so it cannot change a count."""
+    counts = np.asarray(counts)[:TOTAL_CYCLES - 1]
+    return len(counts) == TOTAL_CYCLES - 1 and bool(np.all(counts == pllrun.DIVIDE_RATIO))
+
+
+def open_frequency(columns):
+    """Oscillator frequency and mean vctrl over the last FREQUENCY_WINDOW of an open run."""
+    crossings = pllrun.oscillator_crossings(columns)
+    if len(crossings) == 0:
+        raise pllrun.RunError("the oscillator did not start in the open loop")
+    end = crossings[-1]
+    time = columns["time"]
+    inside = (time >= end - FREQUENCY_WINDOW) & (time <= end)
+    return pllrun.frequency(crossings, end - FREQUENCY_WINDOW, end), float(np.mean(columns["v(vctrl)"][inside]))
+
+
+def open_loop(loop, gain):
+    """The open run that alignment reads, with one trim of vctrl where it settles over TRIM_LIMIT off.
+
+    Loop.settle_frequency always runs the 50 ns pre-roll and may trim twice, so this one runs PREROLL.
+    """
+    for attempt in range(2):
+        name = f"open_{attempt}"
+        columns, edges = loop.open(name, preroll=PREROLL)
+        found, vctrl = open_frequency(columns)
+        settled = found + gain * (pllrun.settled_control(columns) - vctrl)
+        error = settled / pllrun.TARGET_FREQUENCY - 1
+        log(f"open loop {attempt}: preset {loop.vctrl:.4f} V, {found / 1e9:.6f} GHz at vctrl {vctrl:.4f} V, "
+            f"{settled / 1e9:.6f} GHz once vctrl reaches C1, {error * 1e6:+.1f} ppm (run {name})")
+        if abs(error) <= TRIM_LIMIT:
+            return columns, edges, error
+        if attempt == 0:
+            loop.vctrl -= error * pllrun.TARGET_FREQUENCY / gain
+    if abs(error) > pllrun.ACCEPTED_ERROR:
+        raise pllrun.RunError(f"the open loop stays {error:+.2e} off 3.2 GHz after its trim, too far to start in lock")
+    return columns, edges, error
+
+
+def children_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def main():
@@ -71,24 +130,26 @@ def main():
     presets, bias = pllrun.parallel(lambda: pllrun.slow_nodes(corner), lambda: blocks.bias(corner))
     tuning = pllrun.tune(corner, log, presets)
 
-    # The SSPD's gain and zero and the filter's capacitance at this corner, beside the open loop
-    kicked = pllrun.startup_presets(corner, tuning.band, tuning.vctrl, presets)
-    log(f"start-up kick: {', '.join(f'{node} {value:.4f} V' for node, value in kicked.items())} (run kick)")
-    loop = pllrun.Loop(corner, tuning.band, tuning.vctrl, logic=False, presets={**presets, **kicked})
-    sspd, loop_filter, (open_columns, edges) = pllrun.parallel(
+    # SSPD, FILTER AND OPEN LOOP
+    # The start-up kick run is left out, because the run starts in lock and lasts ten cycles. The kick's
+    # tail slows the oscillator by at most 150 ppm, a walk of 1.5 ps a cycle, which the SSPD follows and
+    # the trend in lock takes out of both steps.
+    loop = pllrun.Loop(corner, tuning.band, tuning.vctrl, logic=False, presets=presets)
+    sspd, loop_filter, (open_columns, edges, error) = pllrun.parallel(
         lambda: blocks.sspd(corner, tuning.tank.amplitude, tuning.vctrl),
         lambda: blocks.loop_filter(corner, bias, tuning.band, tuning.vctrl),
-        lambda: loop.settle_frequency(tuning.gain, log))
+        lambda: open_loop(loop, tuning.gain))
     expected = expected_move(sspd.slope, sspd.gm, sspd.pump_ratio, loop_filter.c1 + loop_filter.c2)
     log(f"SSPD zero {sspd.zero_buffer * 1e12:.1f} ps at the buffer, slope {sspd.slope * 1e-9:.2f} mV/ps, "
         f"G_m {sspd.gm * 1e6:.2f} uS, T_p/T_ref {sspd.pump_ratio:.3f}, C1 {loop_filter.c1 * 1e12:.1f} pF, "
         f"C2 {loop_filter.c2 * 1e12:.2f} pF: a {STEP * 1e12:g} ps step moves the filter {expected * 1e3:.3f} mV "
         f"over {STEP_CYCLES} cycles (SSPD phase sweep and filter impedance)")
 
+    # TEN CYCLES
     # Started in lock: the sampler on the SSPD's zero and the SSPD already enabled, as the logic leaves it.
     first, _ = pllrun.alignment(open_columns, corner.vdd, edges, sspd.zero_buffer)
     later = schedule(first)
-    stop = later[-1] + pllrun.REFERENCE_PERIOD
+    stop = first + TOTAL_CYCLES * pllrun.REFERENCE_PERIOD
     data = loop.closed(edges, later, stop, "ten_cycles", PROBES, sspd_on=first - 1e-9)
     columns = pllrun.waveforms(data, PROBES)
     time = columns["time"]
@@ -97,7 +158,6 @@ def main():
     in_lock = first + CYCLES * pllrun.REFERENCE_PERIOD
     inside = time <= in_lock
     _, counts = lockmeter.oscillator_cycles(time, columns["v(divided)"], difference, corner.vdd / 2, first)
-    counts = counts[:CYCLES - 1]
     instants, errors = lockmeter.sampled_phase_error(time, columns["v(sample_clock)"], difference, corner.vdd / 2)
     held, late, early = filter_moves(columns, first, loop_filter.c1, loop_filter.c2)
     ok, raised, lowered = sign_check(held, late, early, expected)
@@ -105,8 +165,14 @@ def main():
         f"{np.round(errors[instants >= first], 1).tolist()} ps, counts {counts.tolist()}, filter moved "
         f"{held * 1e3:.3f} / {late * 1e3:.3f} / {early * 1e3:.3f} mV")
 
+    # CPU
+    # blocks.sspd and blocks.loop_filter run ngspice through their own decks, so every child process
+    # counts, and the ledger of pllrun is logged beside it.
+    cpu = children_cpu()
+    log(f"CPU: {cpu:.1f} s in all child processes, {pllrun.cpu_total():.1f} s in {len(pllrun.LEDGER)} ngspice runs")
+
     figures = {
-        "count_ok": int(len(counts) == CYCLES - 1 and bool(np.all(counts == pllrun.DIVIDE_RATIO))),
+        "count_ok": int(count_check(counts)),
         "sign_ok": int(ok),
         "late_mv": (late - held) * 1e3,
         "early_mv": (early - held) * 1e3,
@@ -116,7 +182,8 @@ def main():
         "pfd_residual_ps": pllrun.pfd_residual(columns, corner.vdd, first, in_lock) * 1e12,
         "outputs": lockmeter.discriminator_outputs(time[inside], [columns["v(up_out)"][inside],
                                                    columns["v(dn_out)"][inside]], corner.vdd / 2, first),
-        "cpu_s": pllrun.cpu_total(),
+        "open_error_ppm": error * 1e6,
+        "cpu_s": cpu,
     }
     pllrun.report(figures)
     return 0

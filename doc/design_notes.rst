@@ -410,3 +410,47 @@ CI time
   measured cost of an evaluation, 3.3 iterations and 150 time points a ns, that is about 45 MOSFETs;
   the plan's 230 devices for the whole loop (about 170 in the settling run) would still take about
   45 minutes a corner.
+- The long runs now have fixed lengths set by count: the whole loop 70 reference cycles (0.70 µs)
+  after release, the settling run 340 (3.40 µs), ten_cycles ten cycles in all. Measured at typical
+  with ``signoff sim`` on 2026-12-23 and 2026-12-24, one bench at a time beside two or three others
+  (schematic): the loop bench 3,982 CPU s, its closed run 2,844 s for 0.75 µs with the pre-roll
+  (3.8 CPU s a simulated ns); the settling bench 4,961 CPU s, its closed run 4,295 s (1.25 CPU s a
+  ns at the 15 ps step, above the 1.07 of the plan); ten_cycles 974 CPU s; the model bench 318 CPU s.
+- The loop bench's open runs trimmed the preset in three steps at typical, because the tuning's K_VCO
+  was 4 % short of the whole loop's and the second run landed at +10.1 ppm against the 10 ppm
+  tolerance. The first open run now has a twin 15 mV higher beside it, and the first trim goes by the
+  gain between the two: typical and slow then reached +0.2 ppm in two steps. At fast the first run
+  sat 4,481 ppm low, because the oscillator bench's vctrl for 3.2 GHz is about 0.1 V below the whole
+  loop's there, and its third run reached +1.8 ppm. The kick and open runs need only the band and its
+  gain, so they now run beside the other block measurements.
+- With the 20 ps release and the 10 ppm preset (loop bench, schematic, signoff sim at typical on
+  2026-12-23) the typical loop locked under the stricter meter: 0.01 ps from the zero, a span of
+  0.52 ps and a drift of +2.72 ppm against 3. The linear loop predicted +2.25 ppm at the run's end. The
+  margin on the drift is small, and the linear loop gives 2.3 ppm at 0.8 times the typical gain, so
+  the bandwidth's spread over the corners (F4) decides lock_corners.
+- ten_cycles runs four cycles in lock, three with the oscillator 20 ps late and three 20 ps early, so
+  the trend and each step are read over windows of equal length. Its pre-roll is 30 ns with the slow
+  nodes preset, because the sampling instant and pfd_reference have settled by the third reference
+  edge. The start-up kick run is left out, since a run of ten cycles started in lock sees at most about
+  1.5 ps a cycle of the kick's tail, which the in-lock trend removes (0.003 mV at typical).
+- The model bench spent 186 of its 407 CPU s at typical in the SSPD's runs and 43 s in the
+  discriminator deck, whose 39 transients each searched for the same operating point. The SSPD
+  deck now starts the sampler buffer from the oscillator run's own settled state with 10 reference
+  cycles of pre-roll in place of 40, and the discriminator's starting state is found once and given
+  to every transient by ``.ic``. The bench then took 318 CPU s, and no row figure moved by more than
+  0.03 % (bandwidth 2.8011 to 2.8003 MHz).
+- The settling run's 15 ps step fails its own check (``make settling-step``, typical, 60 reference
+  cycles after release, against 5 ps from the same fits, 2026-12-24). The held voltages moved by up
+  to 2.14 ps against a tenth of the zero bound (1 ps), and the drift by −3.36 ppm against 0.3 ppm. The
+  distance from the zero moved −0.77 ps (bound 1 ps), and the hand-over came in the same cycle (36)
+  with +617 ppm at both steps. At 10 ps the moves were 1.40 ps and −3.68 ppm. The sampling instants at
+  15 ps come 0.5 to 2.7 ps late, and the largest held difference sits at the hand-over. The window ends
+  in the pull-in, where the phase still moves at about −100 ppm, so its drift parts by 3 % at either
+  step, and a window that ends in lock would need a 3.4 µs run at 5 ps (about 7,500 CPU s). The
+  settling row is therefore read at 15 ps with this caveat, and the step stays on the pending list.
+- The settling run at typical (settling bench, schematic, signoff sim on 2026-12-23, 15 ps) locked on
+  the right point from one VCO period and +500 ppm off: the SSPD was enabled 0.365 µs after release
+  with +617 ppm left by the helper, and the loop ended 4.7 ps from the zero with a span of 1.14 ps and
+  a drift of +2.79 ppm against 3, last failing the meter at 2.41 µs. The real-number model with each
+  corner's parameters from the loop bench (phase-step case from the same start, model) reads +1.38,
+  +1.58 and +0.35 ppm at 3.40 µs at typical, slow and fast, so slow is the corner with the least margin.

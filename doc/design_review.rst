@@ -285,3 +285,84 @@ review's notes.
      - None yet. The vco bench reads the least reach as 2.11 steps at slow on its own sweep, and the
        band_drift margin as 157 mV on the current oscillator. The decision-boundary case is not run.
      - own rows ``band_reach`` and ``band_drift``; the boundary case is on the pending list
+
+Review of verification cost and of the revision
+-----------------------------------------------
+
+A third review measured what the benches cost on this machine (G1 to G3). A reviewer who had no part in
+the revision then worked its cases in a linear model and a cycle-level model of the loop, one step a
+reference cycle, with the helper's dead zone and the activity flop (H1 to H5). The lengths and budgets
+that came out of both are in the plan's Verification section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - The plan's CPU budget was 4 to 8 times short. One settling run at typical took 7,961 CPU s and a
+       whole CI run would need about 55,000 CPU s on 8 cores, so no whole run could end in 120 minutes.
+     - blocks every landing
+     - Every long run has a fixed simulated length set by count in its bench (``LOOP_CYCLES``,
+       ``SETTLE_CYCLES``, the ten cycles of ten_cycles) and a CPU budget with its tuning and pre-roll.
+       The settling run steps at 15 ps, since it simulates no varactor, and the step is checked against
+       the lock figures (``make settling-step``). The loop bench runs its kick and open runs beside the
+       block measurements.
+     - ``cpu_s`` of every long bench and the README's run table; the whole CI run's wall time;
+       ``ci_time`` on the pending list while a budget is missed
+   * - G2
+     - The helper hands the SSPD 190 to 650 ppm, which the 0.2 MHz zero removes only over microseconds,
+       so the settling run needs about 3 µs.
+     - misses settling in any short run
+     - The settling run's length follows the design as it is (H2). A faster hand-over is a design change
+       that must be proven in the models first.
+     - ``settling`` at every corner; the settling bench prints ``handover_error_ppm`` and
+       ``sspd_enabled_us``
+   * - G3
+     - The whole loop started about 200 ppm off, so the loop run carried a frequency step beside its
+       phase error and still drifted at its end.
+     - misses lock_typical and lock_corners
+     - The loop bench trims vctrl and C1 by the frequency that its open runs measure until the open loop
+       is within 10 ppm of 3.2 GHz (at most three open runs), so the closed run carries the phase error
+       alone.
+     - ``lock_typical`` and ``lock_corners``; the loop bench prints ``open_error_ppm``
+   * - H1
+     - The settling table used the unity-gain frequency, and the loop run cannot settle a 60 ps release
+       in 0.50 µs (3.8 to 4.8 ppm of drift at its end in the linear model).
+     - misses lock_typical and lock_corners
+     - The loop run releases 20 ps from the SSPD's zero at its first sample, with the preset of G3, and
+       runs 70 reference cycles (0.70 µs) after release.
+     - ``lock_typical`` and ``lock_corners``; the loop bench prints ``release_step_ps`` and ``run_us``
+   * - H2
+     - From one VCO period and 500 ppm off, no zero or helper current settles the run in 1.6 µs; the
+       meter is first met 2.2 to 3.2 µs after release in the cycle-level model.
+     - misses settling
+     - The settling run is 340 reference cycles (3.40 µs) after release, paid for by the 15 ps step and
+       by leaving out the replica sampler_buffer and the output_buffer, which drive nothing there.
+     - ``settling`` at every corner; ``make settling-step``
+   * - H3
+     - The budgets were short of the measured costs (the loop's open runs, the settling run at 2.8 CPU s
+       a ns, ten_cycles' own open run, and the fault reruns of a model row at every corner).
+     - blocks every landing
+     - Each budget is the measured cost a simulated ns times the length, plus the measured preparation,
+       and every long bench prints its own ``cpu_s``.
+     - ``cpu_s`` of every long bench; the README's run table
+   * - H4
+     - A 60 ps release sets lol_flop and the activity flop at the 70 ps dead-zone corner, so the loop run
+       tests a re-acquisition.
+     - lock_corners tests a mode change
+     - A 20 ps release, and the loop bench stops with an error if the PFD error at release (the release
+       error plus the open loop's residual) reaches that corner's measured loss-of-lock threshold on its
+       side.
+     - ``release_error`` in ``bench/pllrun.py`` and its tests in ``tests/test_pllrun.py``; the loop
+       bench prints ``release_pfd_ps`` and ``lol_threshold_ps``
+   * - H5
+     - A 0.5 MHz zero breaks peaking, and a 20 MHz pole leaves no room for the F8 capacitor on vctrl.
+     - misses peaking
+     - Not changed yet. The zero stays at 0.2 MHz (R 9.94 kΩ, C1 80 pF) with 2.47 pF on vctrl at typical
+       (model bench, schematic), which keeps to the fix's bound of 2.5 pF.
+     - ``peaking`` and ``bandwidth`` at every corner (model bench)

@@ -49,12 +49,17 @@ def corner_setting(name):
 
 # MEASUREMENTS
 
-def measure(corner):
+def measure_oscillator(corner):
+    return blocks.oscillator(corner, corner_setting("SIGNOFF_TEMP"), corner_setting("SIGNOFF_COIL_L_SCALE"))
+
+
+def measure(corner, oscillator=None):
     """Every block at the corner, each in its own deck. The oscillator comes first, because the other
     decks sit at its lock voltage and the SSPD sees its amplitude."""
     bias = blocks.bias(corner)
     log(f"bias: vmid {bias.vmid:.4f} V, start-up {bias.startup_time * 1e9:.1f} ns ({bias.cpu:.0f} s)")
-    oscillator = blocks.oscillator(corner, corner_setting("SIGNOFF_TEMP"), corner_setting("SIGNOFF_COIL_L_SCALE"))
+    if oscillator is None:
+        oscillator = measure_oscillator(corner)
     log(f"oscillator: band {oscillator.band}, vctrl {oscillator.vlock:.4f} V, K_VCO {oscillator.kvco / 1e6:.1f} MHz/V, "
         f"amplitude {oscillator.amplitude:.3f} V, drift over the vctrl steps {oscillator.drift:.2%} ({oscillator.cpu:.0f} s)")
     network = blocks.loop_filter(corner, bias, oscillator.band, oscillator.vlock)
@@ -70,7 +75,7 @@ def measure(corner):
     log(f"divider: latch {divider.cml_delay * 1e12:.1f} ps, converter {divider.converter_delay * 1e12:.1f} ps, stages "
         f"{', '.join(f'{delay * 1e12:.1f}' for delay in divider.stage_delays)} ps, retiming {divider.retime_delay * 1e12:.1f} ps "
         f"({divider.cpu:.0f} s)")
-    sspd = blocks.sspd(corner, oscillator.amplitude, oscillator.vlock)
+    sspd = blocks.sspd(corner, oscillator.amplitude, oscillator.vlock, preset=oscillator.preroll)
     log(f"sspd: zero {sspd.zero * 1e12:.1f} ps, slope {sspd.slope * 1e-9:.2f} mV/ps, G_m {sspd.gm * 1e6:.2f} uS, "
         f"T_p/T_ref {sspd.pump_ratio:.3f} ({sspd.cpu:.0f} s)")
     return Blocks(bias, oscillator, network, helper, discriminator, divider, sspd)
@@ -307,7 +312,12 @@ def main(argv=None):
     corner = pllrun.Corner.from_environment()
 
     if arguments.mode == "loop":
-        measured, presets = pllrun.parallel(lambda: measure(corner), lambda: pllrun.slow_nodes(corner))
+        # The kick and open runs need only the band and its gain, so they run beside the other blocks.
+        oscillator, presets = pllrun.parallel(lambda: measure_oscillator(corner), lambda: pllrun.slow_nodes(corner))
+        tuning = pllrun.Tuning(oscillator.band, oscillator.vlock, oscillator.kvco, None)
+        measured, prepared = pllrun.parallel(
+            lambda: measure(corner, oscillator),
+            lambda: pllrun.prepare_loop(corner, tuning, presets, shift=LOOP_VCTRL_SHIFT, log=log))
     else:
         measured = measure(corner)
     loop = linear_loop(measured)
@@ -316,14 +326,16 @@ def main(argv=None):
     write_parameters(parameters, model_parameters(measured, corner.vdd))
     log(f"real-number model parameters in {parameters}")
     compiled = compile_logic(corner.folder)
-    figures.update(logic_figures(compiled, parameters))
+    # The loop's own rows need only the real-number phase step; the model bench prints the logic's figures.
+    if arguments.mode == "model":
+        figures.update(logic_figures(compiled, parameters))
     if arguments.mode == "loop":
         if not hasattr(pllrun, "whole_loop"):
             raise RunError("bench/pllrun.py offers no whole_loop, so the transistor loop cannot run")
-        oscillator, sspd = measured.oscillator, measured.sspd
-        tuning = pllrun.Tuning(oscillator.band, oscillator.vlock, oscillator.kvco, None)
-        whole = pllrun.whole_loop(corner, tuning, sspd.zero_buffer * 1e12, presets, loop,
-                                  (sspd.range_early, sspd.range_late), shift=LOOP_VCTRL_SHIFT, log=log, name="loop")
+        sspd = measured.sspd
+        whole = pllrun.whole_loop(corner, tuning, prepared, sspd.zero_buffer * 1e12, loop,
+                                  (sspd.range_early, sspd.range_late), measured.discriminator.lol_threshold,
+                                  log=log, name="loop")
         figures.update(whole.figures)
         real_number, figures["linear_agreement_pct"], frequency, predicted = compare(measured, loop, whole, compiled,
                                                                                      parameters)

@@ -1,6 +1,6 @@
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -27,13 +27,19 @@ class Run:
     state: dict                                 # V at the end of the run, of the nets that the deck echoes
 
 
-def simulate(corner, name, parameters=None, lines=(), coil=False, tag=None):
+def simulate(corner, name, parameters=None, lines=(), coil=False, tag=None, control=None):
     """Run model/decks/NAME.sp at the corner in its own folder.
 
     The corner's header and cells are included after the title line, followed by the parameters and
-    any more lines. The figures are the deck's "figure NAME = VALUE" lines.
+    any more lines. control, if given, takes the place of the deck's own control block. The figures
+    are the deck's "figure NAME = VALUE" lines.
     """
     title, _, body = (DECKS / f"{name}.sp").read_text().partition("\n")
+    if control is not None:
+        circuit, found, _ = body.partition("\n.control")
+        if not found:
+            raise RunError(f"{name} has no control block to replace")
+        body = "\n".join([circuit, *control, ".end", ""])
     includes = [corner.header, corner.netlist, pllrun.STANDARD_CELLS]
     if coil:
         includes.append(ROOT / "spice/coil.spice")
@@ -60,6 +66,19 @@ def run_cpu(name):
         if run == name:
             return cpu
     raise RunError(f"no CPU record of run {name}")
+
+
+def starting_state(corner, name, parameters=None, lines=()):
+    """Node voltages at the start of a transient of the deck's circuit, from a run of 2 ps, and its CPU."""
+    tag = f"{name}_start"
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "tran 1p 2p",
+               f"wrdata {tag}.txt all", ".endc"]
+    run = simulate(corner, name, parameters, lines, tag=tag, control=control)
+    columns = read_columns(run.folder / f"{tag}.txt", ["time"])
+    state = {net: float(values[0]) for net, values in columns.items() if net != "time" and "#" not in net}
+    if not state:
+        raise RunError(f"{tag} wrote no node voltage")
+    return state, run.cpu
 
 
 def need(run, name, *keys):
@@ -192,7 +211,11 @@ class Discriminator:
 
 def discriminator(corner, bias, vlock):
     lines = [f"ibias_up vdd ibias_up {bias.currents['fll']:.6e}", f"ibias_dn vdd ibias_dn {bias.currents['fll']:.6e}"]
-    run = simulate(corner, "discriminator", {"vlock": vlock}, lines)
+
+    # Every transient of the deck starts from the same operating point, whose search costs about as
+    # much as the transient. One short run finds it, and .ic hands it to all of them.
+    start, start_cpu = starting_state(corner, "discriminator", {"vlock": vlock}, lines)
+    run = simulate(corner, "discriminator", {"vlock": vlock}, [*lines, *initial_conditions(start)])
     thresholds = {}
     for kind in ("dead_zone", "lol", "activity"):
         values = need(run, "discriminator", f"threshold_{kind}_up", f"threshold_{kind}_down")
@@ -201,7 +224,7 @@ def discriminator(corner, bias, vlock):
         thresholds[kind] = {"up": values[0] * 1e-12, "down": values[1] * 1e-12}
     reset_pulse, flop_delay = need(run, "discriminator", "reset_pulse", "flop_delay")
     return Discriminator(thresholds["dead_zone"], thresholds["lol"], thresholds["activity"], reset_pulse,
-                         flop_delay, run.cpu)
+                         flop_delay, run.cpu + start_cpu)
 
 
 # SAMPLED WAVEFORMS
@@ -246,6 +269,11 @@ REFERENCE_EDGE = 200e-12                # ref_in from the board, 0 to 100 %, thr
 PREROLL_EDGE = 2e-9                     # first reference edge of the pre-roll
 PREROLL_CYCLES = 40                     # the switched-capacitor tail references settle in about 300 ns
 PREROLL_STOP = 398e-9                   # just after the last falling edge, as at the sweeps' start
+# A pre-roll preset from the oscillator's, which has settled the sampler buffer and the bias, only
+# waits for the reference buffer and the SSPD.
+PRESET_CYCLES = 10
+PRESET_INSTANCES = ("xsb", "xbias")
+PRESET_NETS = ("vmid", "vcm", "ibias_sb")
 SWEEP_EDGE = 24e-9                      # the tank runs this long before the first sample, because the
                                         # sampler's track nodes are AC-coupled with a 10 ns time constant
 # Coarse steps about the guess, far ends first, ending on the guess for the fine sweep to go on from.
@@ -284,6 +312,17 @@ class Sspd:
     def kpd(self):
         """Mean pump current per radian of oscillator phase, A/rad."""
         return self.slope * VCO_PERIOD / (2 * np.pi) * self.gm * self.pump_ratio
+
+
+def preroll_stop(cycles):
+    """End of a pre-roll of that many reference cycles, 1 ns after its last falling edge."""
+    return PREROLL_EDGE + (cycles - 1) * REFERENCE_PERIOD + REFERENCE_PERIOD / 2 + 1e-9
+
+
+def preset_nets(state):
+    """The nets of an oscillator pre-roll's state that the SSPD deck holds under the same names."""
+    return {name: value for name, value in state.items()
+            if name in PRESET_NETS or name.split(".")[0] in PRESET_INSTANCES}
 
 
 def reference_pwl(vdd, edges, stop):
@@ -379,24 +418,31 @@ def pump_timing(records, charge_per_volt, gm):
     return width, float(centre - width / 2)
 
 
-def sspd(corner, amplitude, vlock, guess=-30e-12):
+def sspd(corner, amplitude, vlock, guess=-30e-12, preset=None):
     """The SSPD's zero, gains and range at the corner.
 
     A pre-roll settles the slow nodes with the tank at rest. The coarse sweep then runs the tank for
     SWEEP_EDGE and steps its phase over one VCO period about guess (the expected zero, as a tank
     crossing after the sampling instant), ending on guess. The fine sweep continues from the coarse
     one's last state and sine, by then over 100 ns into the tank's running, and steps about the zero
-    that the coarse sweep found.
+    that the coarse sweep found. preset is the state at the end of the oscillator's pre-roll, which
+    shortens this one.
     """
     vdd = corner.vdd
     cpu = 0.0
 
     # PRE-ROLL
-    edges = [PREROLL_EDGE + k * REFERENCE_PERIOD for k in range(PREROLL_CYCLES)]
-    parameters = {"amplitude": 0.0, "shift": 0.0, "vlock": vlock, "stop": PREROLL_STOP,
-                  "start": PREROLL_STOP - 12e-9, "preroll": 1, "step": SWEEP_STEP}
-    run = simulate(corner, "sspd", parameters, [reference_pwl(vdd, edges, PREROLL_STOP), "voffset offset 0 0",
-                                                *state_control(["vmid"])], tag="sspd_preroll")
+    shared = preset_nets(preset or {})
+    if preset is not None and not any(name.startswith("xsb.") for name in shared):
+        raise RunError("the oscillator's pre-roll state holds no net of the sampler buffer")
+    cycles = PRESET_CYCLES if shared else PREROLL_CYCLES
+    edges = [PREROLL_EDGE + k * REFERENCE_PERIOD for k in range(cycles)]
+    stop = preroll_stop(cycles)
+    parameters = {"amplitude": 0.0, "shift": 0.0, "vlock": vlock, "stop": stop,
+                  "start": stop - 12e-9, "preroll": 1, "step": SWEEP_STEP}
+    run = simulate(corner, "sspd", parameters, [reference_pwl(vdd, edges, stop), "voffset offset 0 0",
+                                                *initial_conditions(shared), *state_control(["vmid"])],
+                   tag="sspd_preroll")
     cpu += run.cpu
     columns = read_columns(run.folder / "sspd_preroll.txt", ["time", "ref_in", "sample_clock"])
     rise = wrdata.crossings(columns["time"], columns["ref_in"], vdd / 2, rising=True)
@@ -522,6 +568,7 @@ class Oscillator:
     startup_time: float         # s from bias to 90 % amplitude, growing from the tank's thermal noise
     drift: float                # largest share of f by which a swept band moved at vdd/2 over its sweep
     cpu: float
+    preroll: dict = field(default_factory=dict)     # V at the end of the pre-roll, of its blocks' nets
 
 
 def schedule_lines(vdd, segments):
@@ -645,7 +692,8 @@ def oscillator(corner, temperature, coil_scale):
     table, band, vlock, kvco, amplitude = oscillator_fit({band: found[index][0] for band, index in mids.items()},
                                                          curves, amplitudes, controls, vdd)
     return Oscillator(controls=[float(value) for value in controls], table=table, band=band, vlock=vlock, kvco=kvco,
-                      amplitude=amplitude, startup_time=start, drift=float(max(drifts, key=abs)), cpu=cpu)
+                      amplitude=amplitude, startup_time=start, drift=float(max(drifts, key=abs)), cpu=cpu,
+                      preroll=state)
 
 
 def oscillator_fit(at_mid, curves, amplitudes, controls, vdd, target=3.2e9):

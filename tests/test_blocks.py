@@ -50,6 +50,60 @@ def test_a_run_counts_its_own_cpu_alone(tmp_path, monkeypatch):
         blocks.run_cpu("divider")
 
 
+def fake_ngspice(monkeypatch, waves=None):
+    """An ngspice that keeps the decks it is given and writes waves as the run's wrdata file."""
+    decks = {}
+
+    def ngspice(text, folder, name):
+        decks[name] = text
+        blocks.pllrun.LEDGER.append((name, 0.5))
+        if waves is not None:
+            (folder / f"{name}.txt").write_text(waves)
+        return ""
+
+    monkeypatch.setattr(blocks.pllrun, "LEDGER", [])
+    monkeypatch.setattr(blocks.pllrun, "ngspice", ngspice)
+    return decks
+
+
+def test_a_control_block_takes_the_place_of_the_deck_own(tmp_path, monkeypatch):
+    decks = fake_ngspice(monkeypatch)
+    corner = blocks.pllrun.Corner("typ", VDD, tmp_path / "h", tmp_path / "n", tmp_path)
+    blocks.simulate(corner, "discriminator", {"vlock": 0.69}, tag="short", control=[".control", "tran 1p 2p", ".endc"])
+    text = decks["short"]
+    assert "xdisc vdd 0 up dn" in text and ".param vlock=0.69" in text
+    assert text.count(".control") == 1 and "tran 1p 2p" in text and "foreach" not in text
+    assert text.rstrip().endswith(".end")
+
+
+def test_a_deck_without_a_control_block_cannot_take_another(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch)
+    (tmp_path / "plain.sp").write_text("Plain deck\nr1 a 0 1k\n.end\n")
+    monkeypatch.setattr(blocks, "DECKS", tmp_path)
+    corner = blocks.pllrun.Corner("typ", VDD, tmp_path / "h", tmp_path / "n", tmp_path)
+    with pytest.raises(RunError):
+        blocks.simulate(corner, "plain", control=[".control", "op", ".endc"])
+
+
+def test_the_starting_state_is_the_first_row_of_node_voltages(tmp_path, monkeypatch):
+    waves = (" time xpfd.up_qb lol vdd#branch n.xm1.nsg13_lv_nmos#gp\n"
+             " 0 1.2 0.004 -1e-5 0.3\n 1e-12 0.9 0.5 -2e-5 0.4\n 2e-12 0.8 0.6 -3e-5 0.5\n")
+    decks = fake_ngspice(monkeypatch, waves)
+    corner = blocks.pllrun.Corner("typ", VDD, tmp_path / "h", tmp_path / "n", tmp_path)
+    state, cpu = blocks.starting_state(corner, "discriminator", {"vlock": 0.69})
+    assert state == {"xpfd.up_qb": 1.2, "lol": 0.004}
+    assert cpu == 0.5
+    assert "wrdata discriminator_start.txt all" in decks["discriminator_start"]
+
+
+@pytest.mark.parametrize("waves", [" time vdd#branch\n 0 -1e-5\n 2e-12 -2e-5\n", None])
+def test_a_start_run_without_node_voltages_fails(tmp_path, monkeypatch, waves):
+    fake_ngspice(monkeypatch, waves)
+    corner = blocks.pllrun.Corner("typ", VDD, tmp_path / "h", tmp_path / "n", tmp_path)
+    with pytest.raises(RunError):
+        blocks.starting_state(corner, "discriminator", {"vlock": 0.69})
+
+
 def test_a_figure_missing_from_a_deck_fails():
     run = blocks.Run({"vmid": 0.6}, 1.0, Path("."), {})
     with pytest.raises(RunError):
@@ -174,6 +228,69 @@ def test_the_offset_schedule_lands_each_crossing():
         assert crossing - instant == pytest.approx(error, abs=1e-15)
     assert final == pytest.approx(delays[-1])
     assert np.all(np.abs(np.diff(delays)) <= PERIOD / 2 + 1e-15)
+
+
+
+def test_a_preroll_ends_after_its_last_falling_edge():
+    assert blocks.preroll_stop(blocks.PREROLL_CYCLES) == pytest.approx(blocks.PREROLL_STOP, abs=1e-15)
+    assert blocks.preroll_stop(10) == pytest.approx(98e-9, abs=1e-15)
+
+
+OSCILLATOR_PREROLL = {"xsb.sc_node": 0.412, "xbias.start": 0.9, "vmid": 0.6, "vcm": 0.7, "ibias_sb": 0.55,
+                      "xsbr.sc_node": 0.398, "xvco.tail": 0.2, "sample_clock": 1.2, "ibias_vco": 0.5}
+
+
+def test_the_preset_takes_the_sampler_buffer_and_bias_alone():
+    shared = blocks.preset_nets(OSCILLATOR_PREROLL)
+    assert shared == {"xsb.sc_node": 0.412, "xbias.start": 0.9, "vmid": 0.6, "vcm": 0.7, "ibias_sb": 0.55}
+
+
+class Stop(Exception):
+    pass
+
+
+def first_preroll(tmp_path, monkeypatch, preset):
+    """The parameters and lines of the SSPD's pre-roll deck."""
+    seen = {}
+
+    def simulate(corner, name, parameters=None, lines=(), coil=False, tag=None):
+        seen.update(parameters=parameters, lines=list(lines), tag=tag)
+        raise Stop
+
+    monkeypatch.setattr(blocks, "simulate", simulate)
+    corner = blocks.pllrun.Corner("typ", VDD, tmp_path / "h", tmp_path / "n", tmp_path)
+    with pytest.raises(Stop):
+        blocks.sspd(corner, 0.43, 0.69, preset=preset)
+    return seen
+
+
+def reference_rises(lines):
+    line = next(line for line in lines if line.startswith("vref "))
+    values = [float(word) for word in line[line.index("(") + 1:-1].split()]
+    return int(np.count_nonzero(np.diff(values[1::2]) > 0))
+
+
+def test_a_preset_preroll_is_short_and_starts_from_the_oscillator_state(tmp_path, monkeypatch):
+    seen = first_preroll(tmp_path, monkeypatch, OSCILLATOR_PREROLL)
+    assert seen["tag"] == "sspd_preroll"
+    assert seen["parameters"]["stop"] == pytest.approx(98e-9, abs=1e-15)
+    assert reference_rises(seen["lines"]) == blocks.PRESET_CYCLES
+    conditions = " ".join(line for line in seen["lines"] if line.startswith(".ic "))
+    assert "v(xsb.sc_node)=0.412" in conditions and "v(vmid)=0.6" in conditions
+    assert "xsbr" not in conditions and "xvco" not in conditions and "sample_clock" not in conditions
+
+
+def test_without_a_preset_the_preroll_runs_in_full(tmp_path, monkeypatch):
+    seen = first_preroll(tmp_path, monkeypatch, None)
+    assert seen["parameters"]["stop"] == pytest.approx(blocks.PREROLL_STOP, abs=1e-15)
+    assert reference_rises(seen["lines"]) == blocks.PREROLL_CYCLES
+    assert not any(line.startswith(".ic ") for line in seen["lines"])
+
+
+@pytest.mark.parametrize("preset", [{}, {"xsbr.sc_node": 0.4, "vmid": 0.6}])
+def test_a_preset_without_the_sampler_buffer_fails(tmp_path, monkeypatch, preset):
+    with pytest.raises(RunError):
+        first_preroll(tmp_path, monkeypatch, preset)
 
 
 # OSCILLATOR

@@ -220,15 +220,22 @@ def test_trim_that_never_arrives_fails_after_two_trims(monkeypatch):
     assert loop.aligned == "open_2"
 
 
-def test_second_trim_goes_by_the_gain_between_the_runs(monkeypatch):
-    # The tuning's gain is 130 MHz/V where the loop's is 100: the first trim overshoots 0.2 V by 30 %.
+def linear_open(gain, names=None):
+    """An open loop at 3.2 GHz from 0.60 V with gain, whatever its preset; names collects the run names."""
     def run(self, name, preroll=pllrun.PREROLL):
-        found = 3.2e9 + 100e6 * (self.vctrl - 0.60)
+        if names is not None:
+            names.append(name)
+        found = 3.2e9 + gain * (self.vctrl - 0.60)
         time = np.arange(0, preroll, 2e-12)
         wave = 0.2 * np.sin(2 * np.pi * found * time)
         return ({"time": time, "v(sb_p)": wave, "v(sb_n)": -wave, "v(vctrl)": np.full_like(time, self.vctrl),
                  f"v(xpll.xlf.{pllrun.FILTER_NODE})": np.full_like(time, self.vctrl)}, [])
-    monkeypatch.setattr(pllrun.Loop, "open", run)
+    return run
+
+
+def test_second_trim_goes_by_the_gain_between_the_runs(monkeypatch):
+    # The tuning's gain is 130 MHz/V where the loop's is 100: the first trim overshoots 0.2 V by 30 %.
+    monkeypatch.setattr(pllrun.Loop, "open", linear_open(100e6))
     loop = pllrun.Loop(corner=None, band=8, vctrl=0.70)
     loop.settle_frequency(130e6, lambda text: None)
     assert loop.aligned == "open_2"
@@ -375,7 +382,7 @@ def test_concurrent_runs_each_log_their_own_cpu(tmp_path, monkeypatch):
     assert cpu["long"] > 5 * cpu["short"] > 0
 
 
-# THE RELEASE PLAN
+# THE RELEASE
 
 def linear_loop(gm=7.3e-6):
     return pllrun.loop_model.Loop(slope=1.09e10, gm=gm, pump_ratio=0.54, resistor=9.94e3, c1=80e-12, c2=4e-12,
@@ -390,38 +397,46 @@ def test_predicted_window_reads_the_last_twenty_cycles_of_the_run():
     assert last == 42.0
 
 
-@pytest.mark.parametrize("ppm", [-20.0, 0.0, 20.0])
-def test_plan_settles_in_the_linear_loop_at_the_stated_length(ppm):
-    linear, zero = linear_loop(), -20.0
-    error = ppm * 1e-6 * 3.2e9
-    plan = pllrun.plan_release(linear, zero, error, (200e-12, 110e-12))
-    count = int(round(plan.duration / pllrun.REFERENCE_PERIOD))
-    assert 0.5e-6 <= plan.duration <= 1.2e-6
-    assert 20e-12 <= abs(plan.step) <= 60e-12
-    tracks = [pllrun.loop_model.phase_step(linear, count, zero * 1e-12 + plan.step, frequency_error=error + doubt * 3.2e9,
-                                           zero=zero * 1e-12) * 1e12 for doubt in (0.0, -10e-6, 10e-6)]
-    assert all(abs(pllrun.predicted_window(track, count)[0]) <= 1.5 for track in tracks)
-    assert abs(pllrun.predicted_window(tracks[0], count)[1] - zero) <= 2.5
-    # One cycle shorter no longer meets both.
-    shorter = [pllrun.predicted_window(track, count - 1) for track in tracks]
-    assert max(abs(drift) for drift, _ in shorter) > 1.5 or abs(shorter[0][1] - zero) > 2.5
+LOL = {"up": 60e-12, "down": 55e-12}
+RANGES = (200e-12, 110e-12)
 
 
-@pytest.mark.parametrize("ppm", [-25.0, 25.0])
-def test_plan_releases_ahead_of_the_drift_before_the_enable(ppm):
-    # A fast oscillator moves its crossing earlier by 25 ppm x 170 ns = 4.25 ps before the SSPD's first sample.
-    plan = pllrun.plan_release(linear_loop(), -20.0, ppm * 1e-6 * 3.2e9, (200e-12, 110e-12))
-    assert plan.release - (-20e-12 + plan.step) == pytest.approx(ppm * 1e-6 * 170e-9, rel=1e-6)
+@pytest.mark.parametrize("residual, step", [(-12e-12, 20e-12), (12e-12, -20e-12)])
+def test_release_step_takes_the_side_towards_the_pfd_zero(residual, step):
+    release = pllrun.release_error(0.0, residual, 0.0, LOL, RANGES)
+    assert release.step == pytest.approx(step)
+    assert release.offset == pytest.approx(step)
+    assert release.pfd == pytest.approx(residual + step)
+    assert abs(release.pfd) < abs(residual - step)
 
 
-def test_plan_keeps_the_step_inside_the_correct_sign_range():
-    plan = pllrun.plan_release(linear_loop(), -20.0, 0.0, (200e-12, 45e-12))
-    assert -100e-12 <= plan.step <= 22.5e-12
+@pytest.mark.parametrize("ppm", [-10.0, 10.0])
+def test_release_leads_the_drift_before_the_enable(ppm):
+    # A fast oscillator moves its crossing earlier by 10 ppm x 170 ns = 1.7 ps before the SSPD's first sample.
+    release = pllrun.release_error(-5.0, -20e-12, ppm * 1e-6 * 3.2e9, LOL, RANGES)
+    assert release.offset - (-5e-12 + release.step) == pytest.approx(ppm * 1e-6 * 170e-9, rel=1e-6)
 
 
-def test_plan_for_a_loop_that_cannot_settle_fails():
-    with pytest.raises(pllrun.RunError, match="settles"):
-        pllrun.plan_release(linear_loop(gm=0.2e-6), -20.0, 0.0, (200e-12, 110e-12))
+def test_release_is_twenty_picoseconds_from_the_zero():
+    release = pllrun.release_error(-10.0, 0.0, 0.0, LOL, RANGES)
+    assert release.offset == pytest.approx(-10e-12 + 20e-12)
+    assert release.step == pytest.approx(20e-12)
+
+
+@pytest.mark.parametrize("residual, side", [(50e-12, "up"), (-50e-12, "down")])
+def test_release_past_the_lol_threshold_of_its_side_fails(residual, side):
+    # Residual 50 ps plus a zero of 22 ps leaves 52 ps on the PFD after the step, past 50 on either side.
+    lol = {"up": 100e-12, "down": 100e-12, side: 50e-12}
+    zero = 22.0 if residual > 0 else -22.0
+    with pytest.raises(pllrun.RunError, match="loss-of-lock"):
+        pllrun.release_error(zero, residual, 0.0, lol, RANGES)
+    other = {"up": 50e-12, "down": 100e-12} if side == "down" else {"up": 100e-12, "down": 50e-12}
+    assert abs(pllrun.release_error(zero, residual, 0.0, other, RANGES).pfd) == pytest.approx(52e-12)
+
+
+def test_release_outside_half_the_correct_sign_range_fails():
+    with pytest.raises(pllrun.RunError, match="correct-sign"):
+        pllrun.release_error(0.0, -12e-12, 0.0, LOL, (200e-12, 30e-12))
 
 
 def test_preset_clears_follow_the_reference_source_not_ref_in():
@@ -473,3 +488,15 @@ def test_kick_offset_extrapolates_the_tail_to_time_zero(kick):
 ])
 def test_kick_offset_leaves_a_node_off_one_tail_alone(offsets):
     assert pllrun.kick_offset(offsets, CENTRES) == 0.0
+
+
+def test_probe_twin_gives_the_first_trim_the_loops_own_gain(monkeypatch):
+    # The tuning's gain is 130 MHz/V where the loop's is 100: the twin 15 mV up shows the loop's own.
+    names = []
+    monkeypatch.setattr(pllrun.Loop, "open", linear_open(100e6, names))
+    loop = pllrun.Loop(corner=None, band=8, vctrl=0.62)
+    loop.settle_frequency(130e6, lambda text: None, tolerance=10e-6, accepted=10e-6, probe=0.015)
+    assert sorted(names[:2]) == ["open_0", "open_probe"]
+    assert loop.aligned == "open_1"
+    assert loop.vctrl == pytest.approx(0.60, abs=1e-5)
+    assert abs(loop.frequency_error) < 10e-6 * 3.2e9

@@ -80,25 +80,19 @@ loop's CI run; `tools/plots.py` generates both.
 
 ### Run time
 
-CPU seconds of each bench at one corner, all its ngspice runs together (`cpu_s`, or the sum of its
-logged runs where the bench stopped), from the CI run of 2026-12-23 on 8 cores unless named.
+Every long run has a fixed simulated length set by count in its bench, and a CPU budget that includes
+its tuning and pre-roll (architecture, Verification). Each bench prints its own CPU time as `cpu_s`.
+The figures below are from `signoff sim`, one bench at one corner beside two or three other runs on
+this machine (2026-12-23 and 2026-12-24, schematic).
 
-| bench | typical | slow | fast | note |
-|---|---|---|---|---|
-| loop | 4722 | 4286 | 5599 | signoff sim after the CI run, 2026-12-23; closed runs of 0.51 to 0.65 µs. The CI run read 5484 at typical |
-| settling | 7961 | | | signoff sim after the CI run, 2026-12-23, 2.3 CPU s a simulated ns for its 3.05 µs; in the CI run it did not end |
-| ten_cycles | 2546 | 2213 | 2948 | signoff sim after the CI run, 2026-12-23; closed run of 250 ns |
-| vco | about 1250 | about 1250 | about 1250 | 21 minutes of wall time each |
-| model | 798 | 788 | 828 | |
-| discriminator | 349 | 258 | 325 | 2026-12-22, and ten mismatch samples at typical |
-| logic | 237 | | | no corner, 2026-12-23 |
+| bench | simulated after release | budget, CPU min | typical | slow | fast |
+|---|---|---|---|---|---|
+| loop | 0.70 µs | 75 | 3982 s (66 min) | | |
+| settling | 3.40 µs at a 15 ps step | 85 | 4961 s (83 min) | | |
+| ten_cycles | ten reference cycles | 20 | 974 s (16 min) | | 1147 s (19 min) |
+| model | | 10 | 318 s (5 min) | | |
 
-At these rates the whole CI run needs about 55,000 CPU s, more than 8 cores give in 120 minutes, so no
-whole run has ended on these circuits. The settling run alone cannot end inside CI's limit: the lock
-meter is first met about 3 µs after release (real-number model, started one VCO period off), and the
-whole settling run at typical took 7,961 CPU s (signoff sim, 2026-12-23), more than CI's 7,200 s for
-the whole run. The design notes ("CI time") give the measurements
-(`signoff/pending`, `ci_time`).
+The whole CI run has not yet been timed on these lengths (`signoff/pending`, `ci_time`).
 
 ## Tools
 
@@ -118,6 +112,7 @@ make loop        # the whole transistor loop at the typical corner, with the mod
 make blocks      # block benches that no row reads (CORNER=typ, slow or fast)
 make crossings   # each block's shortest bench at the crossed corners, outside CI
 make thresholds  # the discriminator's thresholds on the ten mismatch seeds at typical, outside CI
+make settling-step  # the settling run's 15 ps step against 5 ps over one window (CORNER=typ), outside CI
 ```
 
 `make test` is what CI runs (`.ci/run`). It runs every bench at every corner in parallel, in the order
