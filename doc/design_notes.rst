@@ -454,3 +454,13 @@ CI time
   a drift of +2.79 ppm against 3, last failing the meter at 2.41 µs. The real-number model with each
   corner's parameters from the loop bench (phase-step case from the same start, model) reads +1.38,
   +1.58 and +0.35 ppm at 3.40 µs at typical, slow and fast, so slow is the corner with the least margin.
+- The CI run on a clean clone of 2026-12-24 (schematic, every bench at every corner at its fixed
+  length) took 117 minutes on 8 cores. The settling run locked at every corner: drifts of −0.24, −0.17
+  and +0.89 ppm and last failing the meter at 2.36, 1.95 and 1.80 µs at typical, slow and fast, with
+  +617 to +630 ppm at the hand-over. The settling row had stood on the pending list for slow and fast,
+  and that run failed only on the stale row, which was then removed. The loop locked at typical and
+  fast (+2.5 and +2.7 ppm) and not at slow (−6.2 ppm, 144 % of the release moved, so the SSPD's pull
+  overshot the zero). Under the CI's load the settling run cost 5,296 to 5,707 CPU s and the fast loop
+  5,309, over their budgets of 5,100 and 4,500, and ten_cycles at fast 1,502 against 1,200. The
+  settling runs started about 22 minutes in, because the preparations of six long benches ran
+  together on the 8 cores, and the fast settling run set the end of the spec check.
