@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -139,6 +140,12 @@ LEDGER = []                             # (run name, CPU seconds) of every ngspi
 def cpu_total():
     """CPU seconds of every ngspice run so far."""
     return sum(cpu for _, cpu in LEDGER)
+
+
+def children_cpu():
+    """CPU seconds of every child process so far, ngspice and Icarus alike, whoever started it."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 # PREPARATION IN PARALLEL
@@ -771,15 +778,15 @@ class Loop:
         return columns, edges
 
 
-def open_frequency(columns):
-    """Oscillator frequency and mean vctrl over the last 30 ns of an open-loop run."""
+def open_frequency(columns, window=30e-9):
+    """Oscillator frequency and mean vctrl over the last window of an open-loop run."""
     crossings = oscillator_crossings(columns)
     if len(crossings) == 0:
         raise RunError("the oscillator did not start in the open loop")
     end = crossings[-1]
     time = columns["time"]
-    inside = (time >= end - 30e-9) & (time <= end)
-    return frequency(crossings, end - 30e-9, end), float(np.mean(columns["v(vctrl)"][inside]))
+    inside = (time >= end - window) & (time <= end)
+    return frequency(crossings, end - window, end), float(np.mean(columns["v(vctrl)"][inside]))
 
 
 def settled_control(columns):

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -151,11 +150,6 @@ def compare(fine, coarse):
     return differences
 
 
-def children_cpu():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
 # PREPARATION
 
 @dataclass
@@ -258,7 +252,7 @@ def settle(setup):
     figures["cpu_s"] = pllrun.cpu_total()
     log(f"settling figures from run settling ({corner.name}, {SETTLE_CYCLES} reference cycles after release), "
         f"window {window * 1e6:.3f} to {stop * 1e6:.3f} us; CPU of every ngspice run {figures['cpu_s']:.0f} s, "
-        f"of this process's children {children_cpu():.0f} s")
+        f"of this process's children {pllrun.children_cpu():.0f} s")
     return figures
 
 

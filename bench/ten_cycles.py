@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import resource
 import sys
 from pathlib import Path
 
@@ -87,17 +86,6 @@ def count_check(counts):
     return len(counts) == TOTAL_CYCLES - 1 and bool(np.all(counts == pllrun.DIVIDE_RATIO))
 
 
-def open_frequency(columns):
-    """Oscillator frequency and mean vctrl over the last FREQUENCY_WINDOW of an open run."""
-    crossings = pllrun.oscillator_crossings(columns)
-    if len(crossings) == 0:
-        raise pllrun.RunError("the oscillator did not start in the open loop")
-    end = crossings[-1]
-    time = columns["time"]
-    inside = (time >= end - FREQUENCY_WINDOW) & (time <= end)
-    return pllrun.frequency(crossings, end - FREQUENCY_WINDOW, end), float(np.mean(columns["v(vctrl)"][inside]))
-
-
 def open_loop(loop, gain):
     """The open run that alignment reads, with one trim of vctrl where it settles over TRIM_LIMIT off.
 
@@ -106,7 +94,7 @@ def open_loop(loop, gain):
     for attempt in range(2):
         name = f"open_{attempt}"
         columns, edges = loop.open(name, preroll=PREROLL)
-        found, vctrl = open_frequency(columns)
+        found, vctrl = pllrun.open_frequency(columns, FREQUENCY_WINDOW)
         settled = found + gain * (pllrun.settled_control(columns) - vctrl)
         error = settled / pllrun.TARGET_FREQUENCY - 1
         log(f"open loop {attempt}: preset {loop.vctrl:.4f} V, {found / 1e9:.6f} GHz at vctrl {vctrl:.4f} V, "
@@ -118,11 +106,6 @@ def open_loop(loop, gain):
     if abs(error) > pllrun.ACCEPTED_ERROR:
         raise pllrun.RunError(f"the open loop stays {error:+.2e} off 3.2 GHz after its trim, too far to start in lock")
     return columns, edges, error
-
-
-def children_cpu():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
 
 
 def main():
@@ -168,7 +151,7 @@ def main():
     # CPU
     # blocks.sspd and blocks.loop_filter run ngspice through their own decks, so every child process
     # counts, and the ledger of pllrun is logged beside it.
-    cpu = children_cpu()
+    cpu = pllrun.children_cpu()
     log(f"CPU: {cpu:.1f} s in all child processes, {pllrun.cpu_total():.1f} s in {len(pllrun.LEDGER)} ngspice runs")
 
     figures = {

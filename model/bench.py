@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -345,9 +344,8 @@ def main(argv=None):
         final, _, drift = predicted
         figures["linear_from_zero_ps"] = final - sspd.zero * 1e12
         figures["linear_drift_ppm"] = drift
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["blocks_cpu_s"] = measured.cpu
-    figures["cpu_s"] = used.ru_utime + used.ru_stime
+    figures["cpu_s"] = pllrun.children_cpu()
     pllrun.report(figures)
     return 0
 

@@ -1,3 +1,6 @@
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -500,3 +503,12 @@ def test_probe_twin_gives_the_first_trim_the_loops_own_gain(monkeypatch):
     assert loop.aligned == "open_1"
     assert loop.vctrl == pytest.approx(0.60, abs=1e-5)
     assert abs(loop.frequency_error) < 10e-6 * 3.2e9
+
+
+def test_children_cpu_counts_a_finished_child_and_not_its_wall_time():
+    before = pllrun.children_cpu()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass"],
+                   check=True)
+    subprocess.run([sys.executable, "-c", "import time; time.sleep(0.3)"], check=True)
+    used = pllrun.children_cpu() - before
+    assert 0.25 < used < 0.55

@@ -170,7 +170,7 @@ def test_open_frequency_of_a_known_oscillator():
     time = np.arange(0, 25e-9, 2e-12)
     columns = {"time": time, "v(sb_p)": np.sin(2 * np.pi * 3.2032e9 * time), "v(sb_n)": np.zeros_like(time),
                "v(vctrl)": np.full_like(time, 0.55)}
-    found, vctrl = ten_cycles.open_frequency(columns)
+    found, vctrl = pllrun.open_frequency(columns, ten_cycles.FREQUENCY_WINDOW)
     assert found == pytest.approx(3.2032e9, rel=2e-5)
     assert vctrl == pytest.approx(0.55)
 
@@ -180,7 +180,7 @@ def test_open_frequency_of_a_stopped_oscillator_fails():
     columns = {"time": time, "v(sb_p)": np.full_like(time, 0.1), "v(sb_n)": np.zeros_like(time),
                "v(vctrl)": np.full_like(time, 0.55)}
     with pytest.raises(pllrun.RunError):
-        ten_cycles.open_frequency(columns)
+        pllrun.open_frequency(columns, ten_cycles.FREQUENCY_WINDOW)
 
 
 class FakeLoop:
