@@ -1,3 +1,4 @@
+import contextvars
 import os
 import re
 import resource
@@ -118,9 +119,11 @@ def ngspice(deck, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
+    niceness = NICENESS.get()
     with open(log, "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                   preexec_fn=(lambda: os.nice(niceness)) if niceness else None)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
@@ -135,6 +138,21 @@ def ngspice(deck, folder, name):
 
 
 LEDGER = []                             # (run name, CPU seconds) of every ngspice run of this process
+
+# PRIORITY
+# On a machine that runs several benches at once, runs with slack yield the cores to the runs that set
+# a bench's end: a run started inside in_background gets a niceness this much above its bench's.
+BACKGROUND_NICENESS = 10
+NICENESS = contextvars.ContextVar("niceness", default=0)
+
+
+def in_background(call, niceness=BACKGROUND_NICENESS):
+    """call(), with every ngspice run that it starts, in parallel too, at the niceness given."""
+    token = NICENESS.set(niceness)
+    try:
+        return call()
+    finally:
+        NICENESS.reset(token)
 
 
 def cpu_total():
@@ -158,7 +176,7 @@ def parallel(*calls):
     """Run independent calls, each of them single-threaded ngspice runs, at most WORKERS at a time;
     returns their results in order and raises the first failure."""
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(call) for call in calls]
+        futures = [pool.submit(contextvars.copy_context().run, call) for call in calls]
         return [future.result() for future in futures]
 
 
@@ -447,13 +465,15 @@ def slow_nodes(corner, name="quiet"):
 # As the tank's swing builds up, the varactors' AC-coupled gates and their bias divider are pulled off
 # their operating points (var_b about 9 mV low at typical) and come back through their rppd bias
 # resistors with about 60 ns, so the oscillator falls by some 150 ppm through the pre-roll and the closed
-# run (150 ns open whole loop, typical, 2026-12-23). The operating point already holds the settled
-# values. The kick adds to whatever a node starts from, and both decay through the node's own RC, so an
-# open oscillator run at the loop's band and vctrl measures the kick's tail, and the loop's runs start
-# each node that far the other way.
+# run (150 ns open whole loop, typical, 2026-12-23). They do not come back to the operating point: the
+# swing itself moves where each node settles, by up to 4 mV at slow (var_a_p and var_a_n, kick runs of
+# the CI run on a clean clone of 2026-12-24). The kick adds to whatever a node starts from, and the tail
+# decays through the node's own RC to where the swing holds it, the same from any start, so an open
+# oscillator run at the loop's band and vctrl measures the kick's tail, and the loop's runs start each
+# node by the tail's height at time zero the other way, so that it starts where it settles.
 KICKED_NODES = ("xvco.var_a_p", "xvco.var_a_n", "xvco.var_b_p", "xvco.var_b_n", "xvco.var_high", "xvco.var_low")
 KICK_RUN = 80e-9
-KICK_WINDOWS = ((15e-9, 30e-9), (30e-9, 45e-9), (45e-9, 60e-9))   # s after the swing reaches 90 %
+KICK_WINDOWS = ((15e-9, 30e-9), (30e-9, 45e-9), (45e-9, 60e-9), (60e-9, 75e-9))  # s after the swing reaches 90 %
 LEAST_KICK = 0.3e-3                 # V, below which a node is left alone
 DECAY_SPREAD = 1.5                  # most ratio of the two decay rates that still reads as one RC
 
@@ -469,25 +489,49 @@ def period_mean(time, values, crossings, start, stop):
 
 
 def kick_offset(offsets, centres):
-    """Offset of a node to cancel at time zero, from its offsets in equally spaced windows centred at
-    centres (s after time zero). The offset decays back to the operating point through the node's own
-    RC, the same from any start, so the tail extrapolated to time zero is the value that cancels it.
-    A node whose offsets change sign, grow, or decay at two rates that differ by more than DECAY_SPREAD
-    is not on one RC tail and is left alone."""
-    first, middle, last = offsets
-    if abs(first) < LEAST_KICK or min(first * middle, middle * last) <= 0:
+    """Height at time zero of a node's decaying tail, from its offsets in four equally spaced windows
+    centred at centres (s after time zero); starting the node that far the other way cancels it.
+
+    The offsets are F + B exp(-t / tau): the tail B decays through the node's own RC to F, where the swing
+    holds the node. Their steps are then B exp(-t / tau) times a constant, so the steps give tau and,
+    summed to the end, F, whatever F is; B is the first offset less F, taken back to time zero. A node
+    whose steps change sign, grow, or shrink at two rates that differ by more than DECAY_SPREAD is not on
+    one RC tail and is left alone, as is one whose tail is smaller than LEAST_KICK in the first window.
+    """
+    steps = np.diff(offsets)
+    if len(steps) != 3:
+        raise RunError(f"the kick's fit takes four windows, not {len(offsets)}")
+    if min(steps[0] * steps[1], steps[1] * steps[2]) <= 0:
         return 0.0
-    if not abs(first) > abs(middle) > abs(last):
+    if not abs(steps[0]) > abs(steps[1]) > abs(steps[2]):
         return 0.0
-    early, late = np.log(first / middle), np.log(middle / last)
+    early, late = np.log(steps[0] / steps[1]), np.log(steps[1] / steps[2])
     if max(early, late) > DECAY_SPREAD * min(early, late):
         return 0.0
-    decay = (centres[-1] - centres[0]) / np.log(first / last)
-    return first * np.exp(centres[0] / decay)
+    ratio = (steps[2] / steps[0]) ** 0.5             # a window's decay
+    settled = offsets[-1] + steps[-1] * ratio / (1 - ratio)
+    first = offsets[0] - settled
+    if abs(first) < LEAST_KICK:
+        return 0.0
+    decay = (centres[1] - centres[0]) / np.log(1 / ratio)
+    return float(first * np.exp(centres[0] / decay))
+
+
+def tail_value(values):
+    """The value that means over equally spaced windows approach on one decaying tail, from the last
+    three: the last, plus the rest of a geometric tail where the steps keep their sign and shrink; else
+    the last."""
+    first, middle, last = values[-3:]
+    early, late = middle - first, last - middle
+    if early * late > 0 and abs(late) < abs(early):
+        ratio = late / early
+        return last + late * ratio / (1 - ratio)
+    return last
 
 
 def startup_presets(corner, band, vctrl, presets, name="kick"):
-    """Initial values of KICKED_NODES that cancel the start-up kick, keyed by their names in the top level."""
+    """Initial values of KICKED_NODES that cancel the start-up kick, keyed by their names in the top level,
+    and the frequency that the run's oscillator settles to once the kick's tail has decayed (Hz)."""
     probes = ("v(tank_p)", "v(tank_n)", *(f"v({node})" for node in KICKED_NODES))
     columns = oscillator_run(corner, band, vctrl, name, KICK_RUN, presets, probes=probes)
     time, difference = columns["time"], columns["v(tank_p)"] - columns["v(tank_n)"]
@@ -507,7 +551,8 @@ def startup_presets(corner, band, vctrl, presets, name="kick"):
         offsets = [period_mean(time, trace, crossings, started + start, started + stop) - operating
                    for start, stop in KICK_WINDOWS]
         values[node] = operating - kick_offset(offsets, centres)
-    return values
+    settled = tail_value([frequency(crossings, started + start, started + stop) for start, stop in KICK_WINDOWS])
+    return values, settled
 
 
 # TUNING
@@ -631,12 +676,17 @@ def tune(corner, log, presets):
     def name(band, vctrl):
         return f"tune_{band}_{round(vctrl * 1e4)}"
 
+    # A point already run is not run again: a probe band can be the band picked.
+    done = {}
+
     def measure(points):
+        new = [point for point in dict.fromkeys(points) if name(*point) not in done]
         found = parallel(*(lambda band=band, vctrl=vctrl: tank(corner, band, vctrl, name(band, vctrl), presets)
-                           for band, vctrl in points))
-        for (band, vctrl), result in zip(points, found):
+                           for band, vctrl in new))
+        for (band, vctrl), result in zip(new, found):
+            done[name(band, vctrl)] = result
             log(f"tune band {band} vctrl {result.vctrl:.4f} V: {result.frequency / 1e9:.5f} GHz (run {name(band, vctrl)})")
-        return found
+        return [done[name(*point)] for point in points]
 
     low, high = measure([(code, mid) for code in PROBE_BANDS])
     band, per_code = band_for({code: found.frequency for code, found in zip(PROBE_BANDS, (low, high))})
@@ -737,7 +787,8 @@ class Loop:
         A trim that leaves more than accepted is followed by one more, on the gain between the two
         runs. The frequency error left, which the helper must then pull in, is kept in
         self.frequency_error (Hz, fast positive). With probe (V), the first run has a twin at vctrl + probe
-        beside it, and the first trim goes by the gain between the two.
+        beside it, and the first trim goes by the gain between the two, which also takes every reading
+        on to C1 in place of the tuning's gain.
         """
         self.vctrl += shift
         previous = None
@@ -749,6 +800,11 @@ class Loop:
                                                                lambda: twin.open("open_probe"))
                 found, vctrl = open_frequency(twin_columns)
                 held = settled_control(twin_columns)
+                # The two runs' readings against the vctrl read with them give the loop's own gain, which
+                # then takes each reading on to where vctrl reaches C1.
+                first, first_vctrl = open_frequency(columns)
+                if vctrl != first_vctrl and (found - first) / (vctrl - first_vctrl) > 0:
+                    gain = (found - first) / (vctrl - first_vctrl)
                 previous = (found + gain * (held - vctrl), held)
                 log(f"open loop probe: preset {twin.vctrl:.4f} V, {previous[0] / 1e9:.6f} GHz once vctrl reaches C1 "
                     f"at {held:.4f} V (run open_probe)")
@@ -905,13 +961,22 @@ class Prepared:
 
 def prepare_loop(corner, tuning, presets, shift=0.0, log=log):
     """The start-up kick's cancellation and the open runs that trim the preset. These need only the band,
-    vctrl and gain, so they can run while the other blocks are measured."""
+    vctrl and gain, so they can run while the other blocks are measured.
+
+    The kick's run is the loop's own oscillator at the band and the first preset, so the frequency that it
+    settles to moves the first open run's preset by the tuning's gain. The oscillator bench's lock voltage
+    and shift alone put the first open run 4,481 ppm off at fast (CI run on a clean clone of 2026-12-24),
+    where the run's settled frequency reads +9, -312 and +89 ppm from the first open run's at typical,
+    slow and fast (read again from that run's kick and open runs), so the probe's trim lands in one step.
+    """
     cpu = cpu_total()
-    kicked = startup_presets(corner, tuning.band, tuning.vctrl + shift, presets)
-    log(f"start-up kick: {', '.join(f'{node} {value:.4f} V' for node, value in kicked.items())} (run kick)")
+    kicked, settled = startup_presets(corner, tuning.band, tuning.vctrl + shift, presets)
+    correction = -(settled - TARGET_FREQUENCY) / tuning.gain
+    log(f"start-up kick: {', '.join(f'{node} {value:.4f} V' for node, value in kicked.items())}; the oscillator "
+        f"settles to {settled / 1e9:.6f} GHz, so the first preset moves {correction * 1e3:+.1f} mV (run kick)")
     loop = Loop(corner, tuning.band, tuning.vctrl, presets={**presets, **kicked})
-    columns, edges = loop.settle_frequency(tuning.gain, log, shift, PRESET_TOLERANCE, accepted=PRESET_TOLERANCE,
-                                           probe=OPEN_PROBE)
+    columns, edges = loop.settle_frequency(tuning.gain, log, shift + correction, PRESET_TOLERANCE,
+                                           accepted=PRESET_TOLERANCE, probe=OPEN_PROBE)
     return Prepared(loop, columns, edges, cpu_total() - cpu)
 
 

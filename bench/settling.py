@@ -35,39 +35,39 @@ HOLD_START = 0.5e-9                 # s after the sampling instant
 HOLD_STOP = 0.4 * pllrun.REFERENCE_PERIOD
 
 
+PHASE_SCALE = 1e-9                  # V on the phase node a cycle, so that 11,000 cycles stay near 10 uV
+
+
 def oscillator_model(vdd, table, tank, delay, rise):
     """The fitted oscillator and dividers, with the ports of vco_core and the divided outputs.
 
-    A d_osc holds the measured frequency against vctrl, and its edges drive the tank nets as trapezoids
-    of the measured amplitude and crossing slope. The divide-by-32 counts the same edges, so the
-    divided edge keeps the measured delay from the tank crossing.
+    A 1 F capacitor integrates the measured frequency against vctrl into the oscillator's phase, in
+    cycles through PHASE_SCALE. The tank nets are sines of the measured amplitude on that phase, whose
+    crossing slope is the transistor tank's, and the divide-by-32 is a tanh of a sine on the same phase,
+    so the divided edge keeps the measured delay from the tank crossing and its measured 10 to 90 % rise.
+    None of these sources has an edge of its own, so no breakpoint is set at 3.2 GHz.
     """
     controls, frequencies = zip(*table)
-    edge = 2 * (2 * tank.amplitude) / tank.slope          # 0 to 100 % of a side's trapezoid
-    high, low = vdd + tank.amplitude, vdd - tank.amplitude
-    lag = (delay + edge / 2 - rise / 2) % pllrun.VCO_PERIOD + pllrun.VCO_PERIOD
+    pairs = ", ".join(f"{control:.6f}, {found:.6e}" for control, found in zip(controls, frequencies))
+    cycles = f"v(phase, vss) / {PHASE_SCALE:g}"
+    lag = delay % pllrun.VCO_PERIOD * pllrun.TARGET_FREQUENCY          # cycles from the tank crossing
+    # tanh(x) goes from -0.8 to 0.8 over x = +-1.0986, which the sine's argument spans in the rise.
+    sharpness = 2 * 1.0986 * pllrun.DIVIDE_RATIO / (2 * np.pi * pllrun.TARGET_FREQUENCY * rise)
     return f"""
 .subckt oscillator_model vdd vss tank_p tank_n vctrl band3 band2 band1 band0 ibias divided state3 state2 state1 state0
 
 * OSCILLATOR
-aoscillator vctrl clock fitted_oscillator
-.model fitted_oscillator d_osc(cntl_array=[{' '.join(f'{value:.6f}' for value in controls)}]
-+ freq_array=[{' '.join(f'{value:.6e}' for value in frequencies)}] duty_cycle=0.5 init_phase=0
-+ rise_delay=1e-15 fall_delay=1e-15)
-atank_p [clock] [tank_p_source] tank_p_levels
-atank_n [clock] [tank_n_source] tank_n_levels
-.model tank_p_levels dac_bridge(out_low={low:.6f} out_high={high:.6f} out_undef={vdd:.6f} t_rise={edge:.4e} t_fall={edge:.4e})
-.model tank_n_levels dac_bridge(out_low={high:.6f} out_high={low:.6f} out_undef={vdd:.6f} t_rise={edge:.4e} t_fall={edge:.4e})
+* The phase starts at zero: no current flows in the operating point, and 1 Tohm holds the node there.
+bfrequency vss phase i = (time > 0 ? {PHASE_SCALE:g} * pwl(v(vctrl, vss), {pairs}) : 0)
+cphase phase vss 1
+rphase phase vss 1e12
+btank_p tank_p_source vss v = {vdd:.6f} + {tank.amplitude:.6f} * sin(2 * pi * {cycles})
+btank_n tank_n_source vss v = {vdd:.6f} - {tank.amplitude:.6f} * sin(2 * pi * {cycles})
 rtank_p tank_p_source tank_p 50
 rtank_n tank_n_source tank_n 50
 
 * DIVIDERS
-adivider clock counted fitted_divider
-.model fitted_divider d_fdiv(div_factor=32 high_cycles=16 i_count=0 rise_delay=1e-15 fall_delay=1e-15)
-aretime counted retimed fitted_delay
-.model fitted_delay d_buffer(rise_delay={lag:.4e} fall_delay={lag:.4e})
-adivided [retimed] [divided_source] divided_levels
-.model divided_levels dac_bridge(out_low=0 out_high={vdd:.6f} out_undef={vdd / 2:.6f} t_rise={rise:.4e} t_fall={rise:.4e})
+bdivided divided_source vss v = {vdd / 2:.6f} * (1 + tanh({sharpness:.4f} * sin(2 * pi * ({cycles} - {lag:.6f}) / {pllrun.DIVIDE_RATIO})))
 rdivided divided_source divided 100
 rstate3 state3 vss 10k
 rstate2 state2 vss 10k

@@ -108,7 +108,18 @@ def open_loop(loop, gain):
     return columns, edges, error
 
 
+# PRIORITY
+# Of the long runs in the CI, ten_cycles has the most time to spare (it ended at 3,140 s where the loop
+# bench's last corner ended at 5,690 s, CI run on a clean clone of 2026-12-24), so its runs yield the
+# cores to the loop and settling runs while more runs are ready than there are cores.
+NICENESS = 5
+
+
 def main():
+    return pllrun.in_background(ten_cycles, NICENESS)
+
+
+def ten_cycles():
     corner = pllrun.Corner.from_environment()
     presets, bias = pllrun.parallel(lambda: pllrun.slow_nodes(corner), lambda: blocks.bias(corner))
     tuning = pllrun.tune(corner, log, presets)

@@ -464,3 +464,40 @@ CI time
   5,309, over their budgets of 5,100 and 4,500, and ten_cycles at fast 1,502 against 1,200. The
   settling runs started about 22 minutes in, because the preparations of six long benches ran
   together on the 8 cores, and the fast settling run set the end of the spec check.
+- Under the CI's load the settling runs' preparations took 800 s of wall time for about 670 CPU s (the
+  CI run of 2026-12-24: their closed runs started 1,311 to 1,398 s into the spec check), and the fast
+  loop's kick and open runs took 1,400 s for about 1,000 CPU s, because the preparations of six long
+  benches, two or three runs each, shared the 8 cores with the last vco runs. The runs that set when a
+  bench's closed run starts now keep their priority: the loop bench's block measurements run at a
+  niceness of 10 beside its kick and open runs (they had ended 750 s before the last open run at
+  fast), and ten_cycles, which ended 2,500 s before the fast loop, runs at 5.
+- The settling run's tank was two trapezoids from a d_osc, whose edges set four breakpoints a VCO
+  period, and the run took 37 time points a period against the 21 of its 15 ps step (410,485 rows in
+  3.45 µs, CI run of 2026-12-24 at typical). The tank is now two sines of the measured amplitude on a
+  phase that a 1 F capacitor integrates from the fitted frequency table, and the divided output a
+  tanh of a sine of the same phase with the measured delay and rise, so no source has an edge of its
+  own. Over the first 150 ns of the typical deck (one core, 2026-12-24) the points fell from 18,068 to
+  10,459 and the CPU from 217 to 134 s. The sine also matches the transistor tank's crossing slope
+  without a fit (2π·f·A: 18.5 against the measured 18.61 mV/ps differential at typical), where the
+  trapezoid took it from the fit. The whole settling bench at typical (signoff sim, schematic,
+  2026-12-24) then cost 3,747 CPU s, its closed run 3,162 s (0.92 CPU s a ns), and locked with a drift
+  of +1.27 ppm, last failing the meter at 2.30 µs, with +656 ppm at the hand-over at 0.355 µs (the CI
+  run's trapezoid: 2.36 µs and +617 ppm at 0.37 µs). The open-loop PFD residual moved from 26.5 to
+  1.1 ps, since the sampler buffer's delay follows the shape of the tank that drives it. A
+  known-answer test runs the fitted oscillator alone in ngspice for its period, amplitude, divided
+  delay and rise, and its frequency against vctrl.
+- With the sine the 15 ps step reads further from 5 ps in the step check (``make settling-step``,
+  typical, 60 reference cycles after release, 2026-12-24): held voltages 3.37 ps against a bound of
+  1 ps, distance from the zero −1.52 ps against 1, drift −17.8 ppm against 0.3, the hand-over in the
+  same cycle (35) with +656 against +630 ppm. The trapezoid's breakpoints had put more points into each
+  period (2.14 ps, −0.77 ps and −3.36 ppm). The window still ends in pull-in at −162 ppm, so its drift
+  is a difference of two fast ramps. The step stays on the pending list with these figures.
+- The loop bench's first open run sat 4,481 ppm off at fast (CI run of 2026-12-24), because the
+  oscillator bench's lock voltage there is about 0.1 V below the whole loop's. The kick's run is the
+  loop's own oscillator at the band and the first preset, so the frequency it settles to (its four
+  windows' tail) now moves the first preset by the tuning's gain. Read again from that CI run's kick
+  and open runs, the kick's run settled +9, −312 and +89 ppm from the first open run at typical, slow
+  and fast. The fast loop bench (signoff sim, schematic, 2026-12-24) then opened at +619 ppm and
+  reached +0.3 ppm in two steps, one open run (290 CPU s) fewer.
+- The tuning ran one point twice where the band picked was a probe band (band 3 at fast: tune_3_6300
+  in ten_cycles and settling), 36 CPU s each time. A point already run is now taken as it is.

@@ -311,11 +311,13 @@ def main(argv=None):
     corner = pllrun.Corner.from_environment()
 
     if arguments.mode == "loop":
-        # The kick and open runs need only the band and its gain, so they run beside the other blocks.
+        # The kick and open runs need only the band and its gain, so they run beside the other blocks. They
+        # set when the closed run starts, and the blocks' runs have time to spare (loop bench, fast, CI run
+        # on a clean clone of 2026-12-24: done at 631 s, the last open run at 1384 s), so those yield.
         oscillator, presets = pllrun.parallel(lambda: measure_oscillator(corner), lambda: pllrun.slow_nodes(corner))
         tuning = pllrun.Tuning(oscillator.band, oscillator.vlock, oscillator.kvco, None)
         measured, prepared = pllrun.parallel(
-            lambda: measure(corner, oscillator),
+            lambda: pllrun.in_background(lambda: measure(corner, oscillator)),
             lambda: pllrun.prepare_loop(corner, tuning, presets, shift=LOOP_VCTRL_SHIFT, log=log))
     else:
         measured = measure(corner)

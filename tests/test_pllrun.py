@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 
@@ -331,6 +332,17 @@ def test_tune_takes_the_nearer_neighbour(monkeypatch):
     assert len(calls) == 6
 
 
+def test_tune_runs_a_probe_band_once_when_it_is_picked(monkeypatch):
+    # 3.2 GHz lies in band 3, a probe band, whose point at vdd/2 is then not run again.
+    line = lambda code: (3.2e9 ** -2 - 1.7e-21 * (code - 3)) ** -0.5
+    tank, calls = fake_tank(line, 140e6)
+    monkeypatch.setattr(pllrun, "tank", tank)
+    tuning = pllrun.tune(Vdd, lambda text: None, {})
+    assert tuning.band == 3
+    assert len(calls) == len(set(calls)) == 3
+    assert line(3) + 140e6 * (tuning.vctrl - 0.6) == pytest.approx(3.2e9, rel=1e-9)
+
+
 def test_tune_out_of_reach_fails(monkeypatch):
     tank, _ = fake_tank(lambda code: 3.0e9, 140e6)
     monkeypatch.setattr(pllrun, "tank", tank)
@@ -466,11 +478,11 @@ def test_period_mean_needs_a_whole_period():
         pllrun.period_mean(time, np.ones_like(time), np.array([5e-9]), 2e-9, 12e-9)
 
 
-CENTRES = [27e-9, 42e-9, 57e-9]
+CENTRES = [27e-9, 42e-9, 57e-9, 72e-9]
 
 
-def tail(kick, decay):
-    return [kick * np.exp(-centre / decay) for centre in CENTRES]
+def tail(kick, decay, settled=0.0):
+    return [settled + kick * np.exp(-centre / decay) for centre in CENTRES]
 
 
 @pytest.mark.parametrize("kick", [-9e-3, 4e-3])
@@ -480,17 +492,27 @@ def test_kick_offset_extrapolates_the_tail_to_time_zero(kick):
     assert abs(tail(kick, 60e-9)[0]) < abs(kick)
 
 
+@pytest.mark.parametrize("kick, settled", [(-9e-3, 3e-3), (-9e-3, -3e-3), (4e-3, -2e-3), (-6e-3, 4e-3)])
+def test_kick_offset_leaves_out_where_the_swing_holds_the_node(kick, settled):
+    # The tail decays to settled, not to the operating point: only the tail is cancelled.
+    assert pllrun.kick_offset(tail(kick, 50e-9, settled), CENTRES) == pytest.approx(kick, rel=1e-9)
+
+
 @pytest.mark.parametrize("offsets", [
-    [-5e-3, -2e-3, 1e-3],           # crosses zero
-    [2e-3, -1e-3, -0.5e-3],
-    [-2e-3, -4e-3, -5e-3],          # grows
-    [-4e-3, -4e-3, -3e-3],
-    [0.2e-3, 0.1e-3, 0.05e-3],      # too small to matter
-    [-1.6e-3, -0.6e-3, -0.1e-3],    # decays ever faster, heading past zero
-    [-1.6e-3, -1.4e-3, -0.2e-3],
+    [-5e-3, -2e-3, 1e-3, 4e-3],             # never settles
+    [2e-3, -1e-3, -0.5e-3, -0.4e-3],        # steps change sign
+    [-2e-3, -3e-3, -5e-3, -8e-3],           # grows
+    [-4e-3, -4e-3, -3e-3, -2.5e-3],
+    [0.2e-3, 0.1e-3, 0.05e-3, 0.025e-3],    # too small to matter
+    [-8e-3, -4e-3, -3e-3, -2.9e-3],         # two decay rates
 ])
 def test_kick_offset_leaves_a_node_off_one_tail_alone(offsets):
     assert pllrun.kick_offset(offsets, CENTRES) == 0.0
+
+
+def test_kick_offset_needs_four_windows():
+    with pytest.raises(pllrun.RunError, match="four windows"):
+        pllrun.kick_offset(tail(4e-3, 60e-9)[:3], CENTRES[:3])
 
 
 def test_probe_twin_gives_the_first_trim_the_loops_own_gain(monkeypatch):
@@ -512,3 +534,70 @@ def test_children_cpu_counts_a_finished_child_and_not_its_wall_time():
     subprocess.run([sys.executable, "-c", "import time; time.sleep(0.3)"], check=True)
     used = pllrun.children_cpu() - before
     assert 0.25 < used < 0.55
+
+
+# THE FIRST PRESET FROM THE KICK'S RUN
+
+@pytest.mark.parametrize("settled, amount, ratio", [(3.2e9, 400e3, 0.6), (3.19e9, -250e3, 0.3)])
+def test_tail_value_reaches_the_end_of_a_geometric_tail(settled, amount, ratio):
+    values = [settled + amount * ratio ** k for k in range(3)]
+    assert pllrun.tail_value(values) == pytest.approx(settled, abs=1.0)
+
+
+@pytest.mark.parametrize("values", [[3.0, 2.0, 2.5], [1.0, 2.0, 4.0], [4.0, 2.0, 2.0]])
+def test_tail_value_keeps_the_last_where_no_tail_decays(values):
+    assert pllrun.tail_value(values) == values[-1]
+
+
+@pytest.mark.parametrize("settled", [3.1872e9, 3.2065e9])
+def test_first_open_run_starts_where_the_kicks_run_settles(monkeypatch, settled):
+    # The kick's run at 0.60 V settles 12.8 MHz low (or 6.5 MHz high); at 128 MHz/V that is 0.1 V up
+    # (or 0.05 V down), which the first open run takes on top of the known shift.
+    starts = []
+
+    def run(self, name, preroll=pllrun.PREROLL):
+        starts.append((name, self.vctrl))
+        return linear_open(128e6)(self, name, preroll)
+
+    monkeypatch.setattr(pllrun, "startup_presets", lambda *arguments: ({}, settled))
+    monkeypatch.setattr(pllrun.Loop, "open", run)
+    tuning = pllrun.Tuning(band=8, vctrl=0.62, gain=128e6, tank=None)
+    prepared = pllrun.prepare_loop(None, tuning, {}, shift=-0.02, log=lambda text: None)
+    first = dict(starts)["open_0"]
+    assert first == pytest.approx(0.60 - (settled - 3.2e9) / 128e6, abs=1e-6)
+    assert prepared.loop.aligned in ("open_0", "open_1")
+
+
+# PRIORITY
+
+def test_runs_in_the_background_run_nicer_in_parallel_too(tmp_path, monkeypatch):
+    monkeypatch.setattr(pllrun, "LEDGER", [])
+    # The shell that ngspice starts prints its niceness, which it inherits, as the log's first line.
+    deck = "nice\nv1 a 0 1\nr1 a 0 1k\n.control\nshell nice\nop\n.endc\n.end\n"
+
+    def run(name):
+        return int(pllrun.ngspice(deck, tmp_path, name).split()[0])
+
+    base = os.nice(0)
+    assert run("foreground") == base
+    inner = pllrun.in_background(lambda: pllrun.parallel(lambda: run("first"), lambda: run("second")), 7)
+    assert inner == [base + 7, base + 7]
+    assert run("after") == base
+
+
+def test_probe_twin_gain_also_takes_the_reading_on_to_c1(monkeypatch):
+    # Each window reads vctrl 10 mV above C1. The loop's gain is 160 MHz/V and the tuning's 130: taken on
+    # to C1 by the tuning's gain, the estimate would be 300 kHz (94 ppm) off and the trim would stop there.
+    def run(self, name, preroll=pllrun.PREROLL):
+        held = self.vctrl
+        found = 3.2e9 + 160e6 * (held + 0.010 - 0.60)
+        time = np.arange(0, preroll, 2e-12)
+        wave = 0.2 * np.sin(2 * np.pi * found * time)
+        return ({"time": time, "v(sb_p)": wave, "v(sb_n)": -wave, "v(vctrl)": np.full_like(time, held + 0.010),
+                 f"v(xpll.xlf.{pllrun.FILTER_NODE})": np.full_like(time, held)}, [])
+
+    monkeypatch.setattr(pllrun.Loop, "open", run)
+    loop = pllrun.Loop(corner=None, band=8, vctrl=0.62)
+    loop.settle_frequency(130e6, lambda text: None, tolerance=10e-6, accepted=10e-6, probe=0.015)
+    assert loop.vctrl == pytest.approx(0.60, abs=1e-5)
+    assert abs(loop.frequency_error) < 10e-6 * 3.2e9

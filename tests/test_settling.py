@@ -229,3 +229,50 @@ def test_settle_with_a_missing_column_fails(monkeypatch, tmp_path):
 def test_lock_meter_bounds_behind_the_step_check():
     assert settling.HELD_BOUND == pytest.approx(lockmeter.ZERO_BOUND / 10)
     assert settling.DRIFT_BOUND == pytest.approx(0.3)
+
+
+# THE FITTED OSCILLATOR
+
+def oscillator_columns(tmp_path, name, table, vctrl, delay, rise, amplitude=0.46, stop=40e-9):
+    """The fitted oscillator alone in ngspice at a fixed vctrl, with tank_p, tank_n and divided."""
+    tank = types.SimpleNamespace(amplitude=amplitude)
+    model = settling.oscillator_model(VDD, table, tank, delay, rise)
+    probes = ["v(tank_p)", "v(tank_n)", "v(divided)"]
+    deck = (f"fitted oscillator\n{model}\nvdd vdd 0 {VDD}\nvctrl vctrl 0 {vctrl}\n"
+            "xosc vdd 0 tank_p tank_n vctrl 0 0 0 0 ibias divided s3 s2 s1 s0 oscillator_model\n"
+            ".options method=trap\n.control\nset wr_singlescale\nset wr_vecnames\n"
+            f"tran 2p {stop} 0 2p\nwrdata {name}.txt {' '.join(probes)}\n.endc\n.end\n")
+    pllrun.ngspice(deck, tmp_path, name)
+    return pllrun.waveforms(tmp_path / f"{name}.txt", probes)
+
+
+FLAT = [(0.0, 3.2e9), (1.2, 3.2e9)]
+
+
+@pytest.mark.parametrize("delay", [60e-12, 250e-12])
+def test_fitted_oscillator_keeps_the_period_amplitude_delay_and_rise(tmp_path, delay):
+    rise = 50e-12
+    columns = oscillator_columns(tmp_path, "flat", FLAT, 0.6, delay, rise)
+    time, difference = columns["time"], columns["v(tank_p)"] - columns["v(tank_n)"]
+    crossings = lockmeter.crossings(time, difference, 0.0, rising=True)
+    assert np.mean(np.diff(crossings)) == pytest.approx(1 / 3.2e9, rel=1e-5)
+    assert np.max(columns["v(tank_p)"]) - VDD == pytest.approx(0.46, rel=1e-3)
+    edges = lockmeter.crossings(time, columns["v(divided)"], VDD / 2, rising=True)
+    assert np.mean(np.diff(edges)) == pytest.approx(10e-9, rel=1e-5)
+    before = crossings[np.searchsorted(crossings, edges) - 1]
+    assert np.mod(edges - before, 1 / 3.2e9) == pytest.approx(delay, abs=0.2e-12)
+    low = lockmeter.crossings(time, columns["v(divided)"], 0.1 * VDD, rising=True)
+    high = lockmeter.crossings(time, columns["v(divided)"], 0.9 * VDD, rising=True)
+    assert high[-1] - low[-1] == pytest.approx(rise, rel=0.03)
+
+
+def test_fitted_oscillator_follows_the_table_against_vctrl(tmp_path):
+    # 3.1 GHz at 0 V to 3.3 GHz at 1 V: 0.25 V reads 3.15 GHz, and the other side reads higher
+    table = [(0.0, 3.1e9), (1.0, 3.3e9), (1.2, 3.34e9)]
+    found = {}
+    for vctrl in (0.25, 1.1):
+        columns = oscillator_columns(tmp_path, f"table_{vctrl}", table, vctrl, 100e-12, 50e-12, stop=20e-9)
+        crossings = lockmeter.crossings(columns["time"], columns["v(tank_p)"] - columns["v(tank_n)"], 0.0, rising=True)
+        found[vctrl] = (len(crossings) - 1) / (crossings[-1] - crossings[0])
+    assert found[0.25] == pytest.approx(3.15e9, rel=1e-4)
+    assert found[1.1] == pytest.approx(3.32e9, rel=1e-4)
