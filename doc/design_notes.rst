@@ -501,3 +501,15 @@ CI time
   reached +0.3 ppm in two steps, one open run (290 CPU s) fewer.
 - The tuning ran one point twice where the band picked was a probe band (band 3 at fast: tune_3_6300
   in ten_cycles and settling), 36 CPU s each time. A point already run is now taken as it is.
+- The loop at slow did not lock in the CI run of 2026-12-24 because its closed run started −148 ppm
+  from the open runs' estimate (``release_offset_ppm``): the oscillator still fell 266 ppm between 20
+  and 200 ns of an open run. Two causes, each read from 200 ns open decks made from that run's slow
+  folder (one core, 2026-12-24, read from 20 to 100 ns, before the helper turns on at 90 ns). First, the
+  kick's fit took each varactor node back to its operating point, but the swing holds var_a_p and
+  var_a_n up to 4 mV from it; with the old presets the frequency, vctrl taken to C1, read −33, −92,
+  −114 and −126 ppm in 20 ns windows, still falling, and with the tail fitted to where the swing holds
+  each node (four windows, the settled value from their steps) −184, −222, −227 and −224 ppm, flat
+  from 40 ns. Second, the open run's estimate took vctrl to C1 by the tuning's gain, 137 MHz/V, where
+  the whole loop's own gain at slow is 159 MHz/V; the 45 ns open run with the new presets then
+  estimated −186 ppm against the −224 reached. The probe run's twin now gives the gain that takes each
+  reading to C1.
