@@ -513,3 +513,16 @@ CI time
   the whole loop's own gain at slow is 159 MHz/V; the 45 ns open run with the new presets then
   estimated −186 ppm against the −224 reached. The probe run's twin now gives the gain that takes each
   reading to C1.
+- With both mended, the CI run on a clean clone started at 06:49 on 2026-12-24 (schematic, every bench
+  at every corner at its fixed length) started the loop's closed runs +0.13, −56 and −16 ppm from the
+  open runs' estimate at typical, slow and fast. Slow and fast locked (drift −0.74 and −0.06 ppm, 0.33
+  and 0.29 ps from the zero). Typical did not: its phase ended 0.27 ps from the zero with a span of
+  0.73 ps after moving 101 % of the release, but drifted +3.49 ppm against the meter's 3. The earlier
+  run's +2.5 ppm there had the oscillator still relaxing under it; with the start true to 0.1 ppm the
+  run shows the loop's own slow tail after the 20 ps step, which the linear loop puts at +1.79 ppm, so
+  the transistors' tail is about twice the model's. lock_typical stands on the pending list with these
+  figures; the filter's margin and the model's agreement are the work that follows. What is left of
+  the offset at slow (−56 ppm) is not yet explained. The settling run with the sine tank locked at
+  every corner (drift +1.27, +1.54 and +0.61 ppm, last failing the meter at 2.30, 2.31 and 1.96 µs)
+  for 2,716, 2,659 and 2,843 CPU s, and the loop bench cost 3,349, 3,021 and 4,099 CPU s, each within
+  its budget. The whole run took 82 minutes (spec check 72.7, fault reruns 8.5) against 117 before.

@@ -137,7 +137,9 @@ own. Its findings F1 to F9 follow, each with the fix and what covers it now.
        ``lock_typical`` and ``lock_corners``. With the oscillator's start-up kick cancelled, the slow
        corner locks under the stricter meter, and typical and fast end 0.6 and 2.6 ps from the zero but
        drift +7.0 and +4.1 ppm on the filter's slow tail after the runs that the linear loop planned
-       (loop bench, schematic, signoff sim, 2026-12-23); on the pending list
+       (loop bench, schematic, signoff sim, 2026-12-23); on the pending list. In the CI run on a clean
+       clone started at 06:49 on 2026-12-24, with the 20 ps release, slow and fast lock and typical
+       drifts +3.49 ppm against 3 (loop bench, schematic); lock_typical is on the pending list
    * - F2
      - Settling failed at every corner. The activity flop set on runts that move no charge while the
        filter's resistor held the phase at the dead-zone edge, and idle leakage into vctrl (up to 630 pA
@@ -328,8 +330,12 @@ that came out of both are in the plan's Verification section.
      - misses lock_typical and lock_corners
      - The loop bench trims vctrl and C1 by the frequency that its open runs measure until the open loop
        is within 10 ppm of 3.2 GHz (at most three open runs), so the closed run carries the phase error
-       alone.
-     - ``lock_typical`` and ``lock_corners``; the loop bench prints ``open_error_ppm``
+       alone. The kick's fit takes each varactor node to where the swing holds it, and the probe run's
+       twin gives the loop's own gain that takes vctrl to C1; at slow the closed run had started
+       −148 ppm from the open runs' estimate without them.
+     - ``lock_typical`` and ``lock_corners``; the loop bench prints ``open_error_ppm`` and
+       ``release_offset_ppm`` (+0.1, −56 and −16 ppm at typical, slow and fast, loop bench, schematic,
+       CI run on a clean clone of 2026-12-24, so slow and fast still start with a frequency step)
    * - H1
      - The settling table used the unity-gain frequency, and the loop run cannot settle a 60 ps release
        in 0.50 µs (3.8 to 4.8 ppm of drift at its end in the linear model).

@@ -33,7 +33,8 @@ noise and spur budgets and the layout are still to come (see `signoff/pending`).
 All figures are from ngspice 45 and Icarus simulations of the schematics, since no layout is drawn or
 extracted. The vco, discriminator and model figures are from the CI run on a clean clone of 2026-12-23,
 which printed no verdict, and the loop, settling and ten_cycles figures from the CI run on a clean clone
-of 2026-12-24, which ran every bench at every corner. Figures from other runs name them. The real-number and linear models
+started at 06:49 on 2026-12-24, which ran every bench at every corner and failed on lock_typical alone.
+Figures from other runs name them. The real-number and linear models
 are fed by block measurements at the same corner. Corners are typical (tt, 1.2 V, 27 °C), slow (ss,
 1.14 V, 105 °C) and fast (ff, 1.26 V, −40 °C).
 
@@ -57,24 +58,26 @@ are fed by block measurements at the same corner. Corners are typical (tt, 1.2 V
 | 0.5 % frequency error flagged after, cycles | at most 1024 | 909 | 909 | 909 | model bench, CI run 2026-12-23 |
 | false frequency flags over 20,000 cycles in lock | 0 | 0 | 0 | 0 | model bench, CI run 2026-12-23 |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | logic bench (model, typical parameters), 2026-12-23 |
-| loop locked under the stricter meter, 0.70 µs after a 20 ps release | 1 | 1 | 0 | 1 | loop bench, schematic, CI run 2026-12-24 |
-| power in lock, mW | at most 36 | 21.17 | 19.43 | 22.36 | loop bench, schematic, CI run 2026-12-24 |
-| PFD residual in lock, ps | ±20 (own row) | −11.1 | +1.0 | −5.9 | loop bench, schematic, CI run 2026-12-24 |
-| model against transistors on the phase step, % | at most 20 | 30.9 | 30.0 | 34.1 | loop bench, schematic and real-number model, CI run 2026-12-24 |
-| output swing, differential peak, V | none | 0.743 | 0.702 | 0.730 | loop bench, schematic, CI run 2026-12-24 |
-| settling run locked, 3.40 µs after release (fitted oscillator and dividers, 15 ps step) | 1 | 1 | 1 | 1 | settling bench, schematic, CI run 2026-12-24 |
-| settling: drift over the lock window, ppm / last failed the meter, µs | below 3 | −0.24 / 2.36 | −0.17 / 1.95 | +0.89 / 1.80 | settling bench, schematic, CI run 2026-12-24 |
-| settling: frequency error at hand-over, ppm / at µs | none | +617 / 0.37 | +630 / 0.31 | +622 / 0.40 | settling bench, schematic, CI run 2026-12-24 |
-| ten cycles: count / sign | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | ten_cycles bench, schematic, CI run 2026-12-24 |
-| PFD residual over ten cycles, ps | none | −10.1 | +3.3 | −6.2 | ten_cycles bench, schematic, CI run 2026-12-24 |
+| loop locked under the stricter meter, 0.70 µs after a 20 ps release | 1 | 0 | 1 | 1 | loop bench, schematic, CI run 2026-12-24 06:49 |
+| power in lock, mW | at most 36 | 21.17 | 19.43 | 22.36 | loop bench, schematic, CI run 2026-12-24 06:49 |
+| PFD residual in lock, ps | ±20 (own row) | −11.6 | −4.0 | −4.9 | loop bench, schematic, CI run 2026-12-24 06:49 |
+| model against transistors on the phase step, % | at most 20 | 30.0 | 76.2 | 24.9 | loop bench, schematic and real-number model, CI run 2026-12-24 06:49 |
+| output swing, differential peak, V | none | 0.743 | 0.702 | 0.730 | loop bench, schematic, CI run 2026-12-24 06:49 |
+| settling run locked, 3.40 µs after release (fitted oscillator as a sine tank, dividers, 15 ps step) | 1 | 1 | 1 | 1 | settling bench, schematic, CI run 2026-12-24 06:49 |
+| settling: drift over the lock window, ppm / last failed the meter, µs | below 3 | +1.27 / 2.30 | +1.54 / 2.31 | +0.61 / 1.96 | settling bench, schematic, CI run 2026-12-24 06:49 |
+| settling: frequency error at hand-over, ppm / at µs | none | +656 / 0.36 | +663 / 0.30 | +587 / 0.39 | settling bench, schematic, CI run 2026-12-24 06:49 |
+| ten cycles: count / sign | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | ten_cycles bench, schematic, CI run 2026-12-24 06:49 |
+| PFD residual over ten cycles, ps | none | −10.1 | +3.3 | −6.2 | ten_cycles bench, schematic, CI run 2026-12-24 06:49 |
 | PFD error with the sampler on its zero, ps | none | −10.0 | −7.8 | −6.9 | alignment bench, schematic, 2026-12-23 |
 
-The loop, settling and ten_cycles figures come from the CI run on a clean clone of 2026-12-24, in
-which every long run had its fixed length. The loop locks at typical and fast under the stricter meter,
-with drifts of +2.5 and +2.7 ppm against 3, and not at slow, where the SSPD's pull overshoots the zero and
-the phase still drifts −6.2 ppm at the run's end. The settling run locks on the right point at every
-corner from one VCO period and 500 ppm off. Its 15 ps step fails its own check against 5 ps, as the design
-notes record. `signoff/pending`
+The loop, settling and ten_cycles figures come from the CI run on a clean clone started at 06:49 on
+2026-12-24, in which every long run had its fixed length. The loop locks at slow and fast under the
+stricter meter and not at typical: there the open loop was within 0.1 ppm and the phase ended 0.27 ps
+from the zero, but it still drifts +3.49 ppm against 3 at the run's end, the loop's own slow tail after
+the 20 ps step, which the linear loop puts at +1.79 ppm. At slow and fast the closed run started −56 and
+−16 ppm from the open runs' estimate, so those runs carried a frequency step as well. The settling run
+locks on the right point at every corner from one VCO period and 500 ppm off. Its 15 ps step fails its
+own check against 5 ps, as the design notes record. `signoff/pending`
 lists every row that is not met or not measured, with its reason.
 The crossed corners are in `doc/crossings.rst`. `doc/lock.png` shows the typical loop run of the CI
 run of 2026-12-23, before the 20 ps release, and is not yet redrawn from the new runs (sampled phase error and vctrl), and `doc/tuning.png` the tuning curves from the vco bench logs of the first
@@ -84,20 +87,19 @@ loop's CI run; `tools/plots.py` generates both.
 
 Every long run has a fixed simulated length set by count in its bench, and a CPU budget that includes
 its tuning and pre-roll (architecture, Verification). Each bench prints its own CPU time as `cpu_s`.
-The figures are from the CI run on a clean clone of 2026-12-24 on 8 cores, which took 117 minutes in
-all (signoff's spec check 106.5 minutes, its fault reruns 9.8), against the 90 aimed at and CI's limit
-of 120.
+The figures are from the CI run on a clean clone started at 06:49 on 2026-12-24 on 8 cores, which took
+82 minutes in all (signoff's spec check 72.7 minutes, its fault reruns 8.5), against the 90 aimed at
+and CI's limit of 120. Every long bench stayed within its budget at every corner.
 
 | bench | simulated after release | budget, CPU s | typical | slow | fast |
 |---|---|---|---|---|---|
-| loop | 0.70 µs | 4500 | 4163 | 3741 | 5309 |
-| settling | 3.40 µs at a 15 ps step | 5100 | 5296 | 4899 | 5707 |
-| ten_cycles | ten reference cycles | 1200 | 1125 | 1130 | 1502 |
-| model | | 600 | 360 | 357 | 380 |
+| loop | 0.70 µs | 4500 | 3349 | 3021 | 4099 |
+| settling | 3.40 µs at a 15 ps step | 5100 | 2716 | 2659 | 2843 |
+| ten_cycles | ten reference cycles | 1200 | 838 | 827 | 933 |
+| model | | 600 | 238 | 234 | 251 |
 
-The settling runs start about 22 minutes into the CI run, after the vco, model and discriminator runs,
-and the fast one ends last. The budgets missed and the whole run's time stand on the pending list
-(`ci_time`).
+The fast loop bench sets the end of the spec check: its kick, probe and three open runs end about 22
+minutes in, and its closed run takes about 52 minutes more.
 
 ## Tools
 
