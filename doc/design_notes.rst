@@ -526,3 +526,12 @@ CI time
   every corner (drift +1.27, +1.54 and +0.61 ppm, last failing the meter at 2.30, 2.31 and 1.96 µs)
   for 2,716, 2,659 and 2,843 CPU s, and the loop bench cost 3,349, 3,021 and 4,099 CPU s, each within
   its budget. The whole run took 82 minutes (spec check 72.7, fault reruns 8.5) against 117 before.
+- The same work on a clean clone of db7d27e, started at 09:07 on 2026-12-24 on a machine of the same
+  size after a restart, gave every figure of the 06:49 run again but took 93.5 minutes (spec check
+  82.4, fault reruns 10.0) against 90: each bench's CPU time was 12 to 33 % higher (loop 3,820, 3,398
+  and 4,902 CPU s, the fast one over its 4,500; settling 3,236, 3,084 and 3,352; ten_cycles 1,033,
+  1,074 and 1,158; model 312, 310 and 333). What sets the end is the order of the runs as well as
+  their cost: the fast loop's preparation shares the cores with ten_cycles and the model bench, so its
+  closed run starts 26 minutes in, and in the last 20 minutes of the spec check at most three cores
+  are busy. The fix to try is to give the loop benches' preparation the cores first and let the short
+  benches fill the tail; ``ci_time`` stays on the pending list until a run meets 90 minutes.

@@ -87,19 +87,23 @@ loop's CI run; `tools/plots.py` generates both.
 
 Every long run has a fixed simulated length set by count in its bench, and a CPU budget that includes
 its tuning and pre-roll (architecture, Verification). Each bench prints its own CPU time as `cpu_s`.
-The figures are from the CI run on a clean clone started at 06:49 on 2026-12-24 on 8 cores, which took
-82 minutes in all (signoff's spec check 72.7 minutes, its fault reruns 8.5), against the 90 aimed at
-and CI's limit of 120. Every long bench stayed within its budget at every corner.
+The figures are from the CI run on a clean clone of db7d27e started at 09:07 on 2026-12-24 on 8 cores,
+which took 93.5 minutes in all (signoff's spec check 82.4 minutes, its fault reruns 10.0) against the 90
+aimed at and CI's limit of 120, and ended SIGNOFF OPEN. Its figures equal those of the run started at
+06:49 on the parent commit, which took 82 minutes, but each bench's CPU time is 12 to 33 % higher. The
+fast loop bench missed its budget in this run, and the whole run missed 90 minutes; both stand on the
+pending list as `ci_time`.
 
 | bench | simulated after release | budget, CPU s | typical | slow | fast |
 |---|---|---|---|---|---|
-| loop | 0.70 µs | 4500 | 3349 | 3021 | 4099 |
-| settling | 3.40 µs at a 15 ps step | 5100 | 2716 | 2659 | 2843 |
-| ten_cycles | ten reference cycles | 1200 | 838 | 827 | 933 |
-| model | | 600 | 238 | 234 | 251 |
+| loop | 0.70 µs | 4500 | 3820 | 3398 | 4902 |
+| settling | 3.40 µs at a 15 ps step | 5100 | 3236 | 3084 | 3352 |
+| ten_cycles | ten reference cycles | 1200 | 1033 | 1074 | 1158 |
+| model | | 600 | 312 | 310 | 333 |
 
-The fast loop bench sets the end of the spec check: its kick, probe and three open runs end about 22
-minutes in, and its closed run takes about 52 minutes more.
+The fast loop bench sets the end of the spec check: its kick, probe and three open runs end about 26
+minutes in, and its closed run takes about 60 minutes more. In the last 20 minutes of the spec check at
+most three of the eight cores are busy.
 
 ## Tools
 
