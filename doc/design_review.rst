@@ -335,7 +335,8 @@ that came out of both are in the plan's Verification section.
        −148 ppm from the open runs' estimate without them.
      - ``lock_typical`` and ``lock_corners``; the loop bench prints ``open_error_ppm`` and
        ``release_offset_ppm`` (+0.1, −56 and −16 ppm at typical, slow and fast, loop bench, schematic,
-       CI run on a clean clone of 2026-12-24, so slow and fast still start with a frequency step)
+       CI run on a clean clone started at 06:49 on 2026-12-24, so slow and fast still start with a
+       frequency step)
    * - H1
      - The settling table used the unity-gain frequency, and the loop run cannot settle a 60 ps release
        in 0.50 µs (3.8 to 4.8 ppm of drift at its end in the linear model).
