@@ -535,3 +535,9 @@ CI time
   closed run starts 26 minutes in, and in the last 20 minutes of the spec check at most three cores
   are busy. The fix to try is to give the loop benches' preparation the cores first and let the short
   benches fill the tail; ``ci_time`` stays on the pending list until a run meets 90 minutes.
+- A second run on a clean clone of 17a8bf4 (started at 10:46 on 2026-12-24, only the pending list and
+  the docs changed) gave the same figures in 106.5 minutes (spec check 96.2, fault reruns 8.9), with
+  each bench's CPU time another 10 to 20 % higher: loop 4,534, 3,898 and 5,712 CPU s, settling 3,702,
+  3,563 and 3,855, ten_cycles 1,154, 1,127 and 1,347, model 353, 351 and 371. The same decks cost more
+  CPU time from run to run on this machine, so the margin to CI's 120 minutes is about 14 minutes; the
+  order of the runs and the cost of the fast loop's closed run are the first work on CI time.

@@ -92,7 +92,10 @@ which took 93.5 minutes in all (signoff's spec check 82.4 minutes, its fault rer
 aimed at and CI's limit of 120, and ended SIGNOFF OPEN. Its figures equal those of the run started at
 06:49 on the parent commit, which took 82 minutes, but each bench's CPU time is 12 to 33 % higher. The
 fast loop bench missed its budget in this run, and the whole run missed 90 minutes; both stand on the
-pending list as `ci_time`.
+pending list as `ci_time`. A second run, on a clean clone of 17a8bf4 started at 10:46, gave the same
+figures in 106.5 minutes, with CPU times another 10 to 20 % higher (loop 4534, 3898 and 5712; settling
+3702, 3563 and 3855; ten_cycles 1154, 1127 and 1347; model 353, 351 and 371): the loop at typical and
+fast and ten_cycles at fast over their budgets.
 
 | bench | simulated after release | budget, CPU s | typical | slow | fast |
 |---|---|---|---|---|---|
