@@ -302,14 +302,24 @@ def step_check(setup):
     return figures
 
 
+# PRIORITY
+# The settling run ends well before the whole loop (CI run on a clean clone of 17a8bf4, 2026-12-24: the
+# last settling corner at 11:59:59, the loop bench's fast corner at 12:24:18, whose open runs ended only at
+# 11:17:29 while the settling runs shared the cores). Its runs yield to the loop bench's while more runs
+# are ready than there are cores, and run ahead of ten_cycles, which has more time to spare.
+NICENESS = 3
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Settling run of the loop with the fitted oscillator and dividers.")
     parser.add_argument("--step-check", action="store_true",
                         help=f"run a window of {CHECK_CYCLES} reference cycles at {CHECK_STEP * 1e12:g} and "
                              f"{STEP * 1e12:g} ps and compare them")
     arguments = parser.parse_args(argv)
-    setup = prepare(pllrun.Corner.from_environment())
-    pllrun.report(step_check(setup) if arguments.step_check else settle(setup))
+    def run():
+        setup = prepare(pllrun.Corner.from_environment())
+        return step_check(setup) if arguments.step_check else settle(setup)
+    pllrun.report(pllrun.in_background(run, NICENESS))
     return 0
 
 

@@ -541,3 +541,42 @@ CI time
   3,563 and 3,855, ten_cycles 1,154, 1,127 and 1,347, model 353, 351 and 371. The same decks cost more
   CPU time from run to run on this machine, so the margin to CI's 120 minutes is about 14 minutes; the
   order of the runs and the cost of the fast loop's closed run are the first work on CI time.
+- Typical missed the lock meter by its drift alone (+3.49 ppm against 3, loop bench, schematic, CI
+  run on a clean clone of 17a8bf4 started at 10:46 on 2026-12-24). Its sampled phase, read from that
+  run's waveforms, does not follow the linear loop. In the first cycles after the SSPD's enable the
+  oscillator's frequency rises to 37, 84, 120 and 142 ppm where the linear loop jumps to 53, 105, 137
+  and 153. After its overshoot to −22.47 ps the phase returns with a time constant of about 135 ns, not
+  the zero's 0.8 µs. A least-squares fit of the linear loop with a lag on part of the oscillator's
+  control (a script that was not kept) matches the 53 samples after the enable within 0.02 ps rms. In
+  that fit 54 % of the control acts through a 21 ns lag, which fits the varactors' AC-coupled gates:
+  their bias resistors bring them back after each step of vctrl. The fit also takes 1.29 times the
+  pump's gain, 0.88 times R and 0.90 times C1, and a zero 0.8 ps later than the open runs put it. The
+  fitted loop reads +3.41 ppm at the run's end. The loop is slower at typical than at the other
+  corners (2.80 MHz against 4.28 and 3.93 in the model bench), so the tail sets that corner's row.
+- In the fitted loop a 15 % larger R brings that drift to +1.35 ppm. A 25 % larger C1 reads +2.45 ppm,
+  but it slows the settling run's pull-in: the linear loop raises that run's drift at 3.40 µs by 60 %
+  at typical. The filter's R is now 44.2 µm of rppd (11.4 kΩ at typical), so the zero sits at
+  0.17 MHz. The model bench (signoff sim, schematic, 2026-12-24) reads 3.29 MHz and 0.63 dB at
+  typical, and 4.73 MHz and 1.00 dB at slow, within the rows' 2 to 5 MHz and 1.5 dB.
+- With that R, the loop bench locked at typical (signoff sim, schematic, 2026-12-24): drift +1.08 ppm,
+  0.01 ps from the zero, span 0.22 ps, moved 100 % of the release. At slow it locked with a drift of
+  −0.25 ppm, 0.32 ps from the zero. The settling run at typical locked too, with a drift of +1.64 ppm
+  against +1.27 before, last failing the meter at 2.39 µs of 3.40 (2.30 before). The hand-over came
+  at 0.35 µs with +642 ppm.
+- At fast the same loop bench did not lock: the phase ended 1.76 ps from the zero, drifting +3.75 ppm.
+  Its closed run started +44 ppm from the open runs' estimate, where the CI run with the earlier R had
+  started −16 ppm from it. Before the SSPD's enable the phase first moved at about +100 ppm for 30 ns
+  after release and then at a steady +31 ppm, so the enable found 7.5 ps of error where 20 were meant,
+  with a frequency step beside it. The last open run is 45 ns long and reads its frequency over its last
+  30 ns, where the mean of vctrl still sat 6 mV above C1. The estimate takes vctrl to C1's voltage at
+  45 ns (0.6435 V) by the loop's own gain. In the closed run, read in 20 ns windows before the enable,
+  vctrl falls to 0.6447 V by 100 ns and stays there to 200 ns, with the oscillator at +39 to +44 ppm:
+  vctrl holds 1.2 mV above where C1 stood, about +50 ppm at fast's gain. Whether a current holds vctrl
+  above C1 or the estimate's end point is wrong is not read yet. The slow corner's offset (−53 ppm here,
+  −56 before) has the same open question. lock_corners stays pending with these figures.
+- The logic bench's case parked_helper_up failed with the typical parameters refitted to that R: "no
+  falling edge leaves room to place the park". The bench took the first falling edge whose next divided
+  edge was 0.5 ns away, but the reference edge that it then moves to meet that divided edge lies the
+  replica's delay and the PFD error before it, and here that fell before the preset. The bench now asks
+  for that room too, and every case passes with the refitted and the earlier parameters (logic bench,
+  typical, 2026-12-24).

@@ -370,6 +370,9 @@ that came out of both are in the plan's Verification section.
    * - H5
      - A 0.5 MHz zero breaks peaking, and a 20 MHz pole leaves no room for the F8 capacitor on vctrl.
      - misses peaking
-     - Not changed yet. The zero stays at 0.2 MHz (R 9.94 kΩ, C1 80 pF) with 2.47 pF on vctrl at typical
-       (model bench, schematic), which keeps to the fix's bound of 2.5 pF.
+     - R is 15 % larger (11.4 kΩ at typical), so the zero is at 0.17 MHz with C1 at 80 pF, and vctrl
+       keeps 2.47 pF at typical (model bench, schematic), within the fix's bound of 2.5 pF. The model
+       bench reads 0.63 and 1.00 dB of peaking at typical and slow (signoff sim, schematic, 2026-12-24).
+       The larger R speeds the tail after the loop run's phase step, which had set lock_typical; a
+       larger C1 would slow the settling run's pull-in (design notes).
      - ``peaking`` and ``bandwidth`` at every corner (model bench)

@@ -640,6 +640,7 @@ module pll_bench;
         real divided_edge;
         real wraps;
         real pfd_error;
+        real room;                              // s from the falling edge to the divided edge, at least
         int  handover = -1;
         reset_logic();
         for (int cycle = 0; cycle < 2000 && !acquiring; cycle++) begin
@@ -653,9 +654,11 @@ module pll_bench;
 
         // PRESET
         // Once the divider has run two edges in acquisition, the loop is preset at a falling edge whose
-        // next divided edge is at least 0.5 ns away. The preset overwrites whatever the helper has pumped
-        // so far, and the next reference edge is moved so that this divided edge meets it at the wanted
-        // PFD error, the only divided edge between the preset and it.
+        // next divided edge is at least 0.5 ns away, and far enough that the reference edge moved to meet
+        // it falls after the preset: the replica's delay and the PFD error, and 10 ps. The preset
+        // overwrites whatever the helper has pumped so far, and the next reference edge is moved so that
+        // this divided edge meets it at the wanted PFD error, the only divided edge between the preset
+        // and it.
         begin
             longint seen = divided_edges;
             for (int cycle = 0; cycle < 8 && divided_edges < seen + 2; cycle++) @(negedge reference);
@@ -669,12 +672,14 @@ module pll_bench;
         gain = (band_frequency(code, target + 0.01) - band_frequency(code, target - 0.01)) / 0.02;
         start_frequency = band_frequency(code, target + sign * PARK_OFFSET / gain);
         pfd_error = sign > 0 ? -(model_parameter("dead_zone_down") + 1e-12) : model_parameter("dead_zone_up") + 1e-12;
+        room = model_parameter("replica_delay") + pfd_error + 10e-12;
         for (int cycle = 0; cycle < 8; cycle++) begin
             @(negedge reference);
             fall = now_seconds();
             phase_at_fall = analog.tank_phase + analog.tank_frequency * (fall - analog.tank_phase_time);
             wraps = $ceil((phase_at_fall - divided_phase) / DIVIDE_RATIO);
-            if ((divided_phase + DIVIDE_RATIO * wraps - phase_at_fall) / analog.tank_frequency > 0.5e-9) break;
+            if ((divided_phase + DIVIDE_RATIO * wraps - phase_at_fall) / analog.tank_frequency
+                    > (0.5e-9 > room ? 0.5e-9 : room)) break;
         end
         analog.loop_filter.preset(target + sign * PARK_OFFSET / gain);
         analog.pfd.clear();

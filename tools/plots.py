@@ -55,12 +55,17 @@ def lock(data, vdd, out):
     enabled = time[columns["v(sspd_enable)"] > vdd / 2]
 
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=110)
-    upper.plot(instants * 1e6, errors, ".", markersize=2)
     upper.set_ylabel("sampled phase error (ps)")
-    upper.set_ylim(-100, 100)
+    # The run is released about 50 ns in; before that the oscillator starts from its presets and the
+    # nearest crossing wraps, so the phase is drawn from 45 ns on, on a scale that follows the run.
+    shown = instants >= 45e-9
+    instants, errors = instants[shown], errors[shown]
+    span = max(25.0, float(np.max(np.abs(errors))) + 5.0)
+    upper.set_ylim(-span, span)
+    upper.plot(instants * 1e6, errors, ".", markersize=2)
     if len(enabled):
         upper.axvline(enabled[0] * 1e6, color="0.5", linewidth=0.8)
-        upper.text(enabled[0] * 1e6, 80, " SSPD enabled", fontsize=8)
+        upper.text(enabled[0] * 1e6, 0.8 * span, " SSPD enabled", fontsize=8)
     # The mean over each reference cycle, since the varactors put a 6.4 GHz ripple on vctrl.
     bins = np.floor(time / 10e-9).astype(int)
     counts = np.bincount(bins)

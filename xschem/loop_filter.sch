@@ -9,11 +9,11 @@ C {iopin.sym} -200 160 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 220 0 0 {name=p3 lab=vctrl}
 C {ipin.sym} -200 280 0 0 {name=p4 lab=vmid}
 C {ipin.sym} -200 340 0 0 {name=p5 lab=precharge}
-C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=R w=1e-6 l=38.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=R w=1e-6 l=44.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 170 0 0 {name=l1 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 200 230 0 0 {name=l2 sig_type=std_logic lab=zero}
-T {10 kOhm, zero at 0.2 MHz with C1} 270 130 0 0 0.2 0.2 {}
-T {C2 is the 2 pF MIM at the varactors inside vco_core, with the varactors and the wire: 2.5 pF, pole near 6.5 MHz} 2300 770 0 0 0.2 0.2 {}
+T {11.4 kOhm at typical, zero at 0.17 MHz with C1: 15 % above the first 9.94 kOhm for a faster tail after a phase step at typical, where the loop is slowest (see the design notes)} 270 130 0 0 0.2 0.2 {}
+T {C2 is the 2 pF MIM at the varactors inside vco_core, with the varactors and the wire: 2.5 pF, pole near 5.8 MHz} 2300 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 620 200 0 0 {name=C1_1 w=51.6u l=51.6u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 620 170 0 0 {name=l3 sig_type=std_logic lab=zero}
 C {lab_pin.sym} 620 230 0 0 {name=l4 sig_type=std_logic lab=vss}
