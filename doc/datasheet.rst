@@ -151,13 +151,13 @@ figure, and ``signoff/pending`` lists what is not met or not measured yet.
      - 73.1 to 98.3 ps (discriminator bench)
    * - closed-loop bandwidth, every corner
      - 2 to 5 MHz
-     - 2.80, 4.28 and 3.95 MHz at typical, slow and fast (model bench)
+     - 3.29, 4.73 and 4.56 MHz at typical, slow and fast (model bench)
    * - closed-loop peaking, every corner
      - at most 1.5 dB
-     - 0.76, 0.60 and 0.72 dB (model bench)
+     - 0.63, 1.00 and 0.62 dB (model bench)
    * - lock from cold start, band search included
      - at most 20 µs
-     - 8.71, 9.87 and 7.69 µs (model bench); 16.34 µs with one band step (logic bench)
+     - 9.35, 10.94 and 8.20 µs (model bench); 16.73 µs with one band step (logic bench)
    * - frequency error flagged
      - 0.5 % within 1024 cycles, no false flag
      - 909 cycles, no false flag over 20,000 cycles (model bench)
@@ -172,9 +172,10 @@ figure, and ``signoff/pending`` lists what is not met or not measured yet.
      - not measured yet; the spur bench is not built
    * - lock on transistors
      - locked at every corner
-     - met at slow; at typical and fast the phase ends 0.6 and 2.6 ps from the zero but still drifts
-       over the lock meter's 3 ppm (loop bench); ten reference cycles show the right count and sign at
-       every corner (ten_cycles bench); see the README
+     - met at typical and slow (drift +1.08 and −0.25 ppm against the lock meter's 3); at fast the
+       phase ends 1.76 ps from the zero but drifts +3.75 ppm, the closed run having started 44 ppm off
+       (loop bench); ten reference cycles show the right count and sign at every corner (ten_cycles
+       bench); see the README
 
 Current by block
 ----------------

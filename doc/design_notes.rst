@@ -580,3 +580,10 @@ CI time
   replica's delay and the PFD error before it, and here that fell before the preset. The bench now asks
   for that room too, and every case passes with the refitted and the earlier parameters (logic bench,
   typical, 2026-12-24).
+- The CI run on a clean clone of 7bbdff9 (started at 16:28 on 2026-12-24, the filter's R at 11.4 kΩ)
+  repeated every figure of the single-bench runs above and took 92 minutes (spec check 80.5, fault
+  reruns 10.4) against 90. The settling bench now yields the cores to the loop bench's preparation
+  (niceness 3, ten_cycles 5), and the fast loop's closed run started 23 minutes into the spec check,
+  against 26 to 30 before, but that run alone took 3,448 CPU s, so the fast loop bench took 4,635 CPU s
+  against its budget of 4,500. ``ci_time`` stays on the pending list; the cost of the whole loop a
+  simulated ns is what is left to cut.

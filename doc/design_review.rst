@@ -139,7 +139,10 @@ own. Its findings F1 to F9 follow, each with the fix and what covers it now.
        drift +7.0 and +4.1 ppm on the filter's slow tail after the runs that the linear loop planned
        (loop bench, schematic, signoff sim, 2026-12-23); on the pending list. In the CI run on a clean
        clone started at 06:49 on 2026-12-24, with the 20 ps release, slow and fast lock and typical
-       drifts +3.49 ppm against 3 (loop bench, schematic); lock_typical is on the pending list
+       drifts +3.49 ppm against 3 (loop bench, schematic). With the filter's R at 11.4 kΩ (CI run on a
+       clean clone of 7bbdff9 started at 16:28 on 2026-12-24) typical and slow lock (+1.08 and
+       −0.25 ppm) and fast drifts +3.75 ppm after a closed run started 44 ppm off; lock_corners is on
+       the pending list
    * - F2
      - Settling failed at every corner. The activity flop set on runts that move no charge while the
        filter's resistor held the phase at the dead-zone edge, and idle leakage into vctrl (up to 630 pA
@@ -334,9 +337,9 @@ that came out of both are in the plan's Verification section.
        twin gives the loop's own gain that takes vctrl to C1; at slow the closed run had started
        −148 ppm from the open runs' estimate without them.
      - ``lock_typical`` and ``lock_corners``; the loop bench prints ``open_error_ppm`` and
-       ``release_offset_ppm`` (+0.1, −56 and −16 ppm at typical, slow and fast, loop bench, schematic,
-       CI run on a clean clone started at 06:49 on 2026-12-24, so slow and fast still start with a
-       frequency step)
+       ``release_offset_ppm`` (+1.8, −53.0 and +44.3 ppm at typical, slow and fast, loop bench,
+       schematic, CI run on a clean clone of 7bbdff9 started at 16:28 on 2026-12-24, so slow and fast
+       still start with a frequency step; at fast it keeps the loop from the meter)
    * - H1
      - The settling table used the unity-gain frequency, and the loop run cannot settle a 60 ps release
        in 0.50 µs (3.8 to 4.8 ppm of drift at its end in the linear model).

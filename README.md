@@ -31,82 +31,81 @@ noise and spur budgets and the layout are still to come (see `signoff/pending`).
 ## Results
 
 All figures are from ngspice 45 and Icarus simulations of the schematics, since no layout is drawn or
-extracted. The vco, discriminator and model figures are from the CI run on a clean clone of 2026-12-23,
-which printed no verdict, and the loop, settling and ten_cycles figures from the CI run on a clean clone
-started at 06:49 on 2026-12-24, which ran every bench at every corner and failed on lock_typical alone.
-Figures from other runs name them. The real-number and linear models
-are fed by block measurements at the same corner. Corners are typical (tt, 1.2 V, 27 °C), slow (ss,
-1.14 V, 105 °C) and fast (ff, 1.26 V, −40 °C).
+extracted. Every row but the alignment bench's was printed by the CI run on a clean clone of 7bbdff9
+started at 16:28 on 2026-12-24, which ran every bench at every corner and ended SIGNOFF OPEN; the vco and
+discriminator figures equal those of the earlier CI runs. The real-number and linear models are fed by
+block measurements at the same corner. Corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 105 °C)
+and fast (ff, 1.26 V, −40 °C).
 
 | figure | limit | typical | slow | fast | run |
 |---|---|---|---|---|---|
-| lowest frequency, GHz | at most 3.12 | 2.928 | 2.806 | 3.080 | vco bench, schematic, CI run 2026-12-23 |
-| highest frequency, GHz | at least 3.28 | 3.494 | 3.330 | 3.682 | vco bench, schematic, CI run 2026-12-23 |
-| least band overlap, % of a step | at least 30 | 128.9 | 103.9 | 158.2 | vco bench, schematic, CI run 2026-12-23 |
-| vctrl margin after temperature drift, mV | at least 0 (own row) | 227.7 | 157.0 | 232.9 | vco bench, schematic, CI run 2026-12-23 |
-| least reach of a band, band steps | at least 2 (own row) | 2.37 | 2.11 | 2.70 | vco bench, schematic, CI run 2026-12-23 |
-| collector voltage while conducting, V | at most 1.4 (own row) | 1.43 | 1.34 | 1.54 | vco bench, schematic, CI run 2026-12-23 |
-| dead zone, reference leads / feedback leads, ps | 40 to 130 | 80.9 / 86.1 | 91.4 / 98.3 | 73.1 / 77.2 | discriminator bench, schematic, CI run 2026-12-23 |
-| dead zone over 10 mismatch seeds, ps | 40 to 130 | 68.6 to 91.1 | | | discriminator bench, schematic, CI run 2026-12-23 |
-| missed loss-of-lock flags | 0 | 0 | 0 | 0 | discriminator bench, schematic, CI run 2026-12-23 |
-| activity threshold past the pump's edge, ps | at least 0 (own row) | 6.7 to 8.1 | 5.3 to 9.8 over the corners | | discriminator bench, schematic, CI run 2026-12-23 |
-| worst idle leak into vctrl, pA | at most 50 (own row) | 9.9 | 4.9 | 23.6 | discriminator bench, schematic, CI run 2026-12-23 |
-| pump charge 10 ps past the edge against I·Δt, % | ±30 (own row) | 379 | 502 | 284 | discriminator bench, schematic, CI run 2026-12-23 |
-| closed-loop bandwidth, MHz | 2 to 5 | 2.80 | 4.28 | 3.95 | model bench (linear model fed by block benches), CI run 2026-12-23 |
-| closed-loop peaking, dB | at most 1.5 | 0.76 | 0.60 | 0.72 | model bench, CI run 2026-12-23 |
-| lock from cold start, band search included, µs | at most 20 | 8.71 | 9.87 | 7.69 | model bench (real-number models and RTL), CI run 2026-12-23 |
-| 0.5 % frequency error flagged after, cycles | at most 1024 | 909 | 909 | 909 | model bench, CI run 2026-12-23 |
-| false frequency flags over 20,000 cycles in lock | 0 | 0 | 0 | 0 | model bench, CI run 2026-12-23 |
-| logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | logic bench (model, typical parameters), 2026-12-23 |
-| loop locked under the stricter meter, 0.70 µs after a 20 ps release | 1 | 0 | 1 | 1 | loop bench, schematic, CI run 2026-12-24 06:49 |
-| power in lock, mW | at most 36 | 21.17 | 19.43 | 22.36 | loop bench, schematic, CI run 2026-12-24 06:49 |
-| PFD residual in lock, ps | ±20 (own row) | −11.6 | −4.0 | −4.9 | loop bench, schematic, CI run 2026-12-24 06:49 |
-| model against transistors on the phase step, % | at most 20 | 30.0 | 76.2 | 24.9 | loop bench, schematic and real-number model, CI run 2026-12-24 06:49 |
-| output swing, differential peak, V | none | 0.743 | 0.702 | 0.730 | loop bench, schematic, CI run 2026-12-24 06:49 |
-| settling run locked, 3.40 µs after release (fitted oscillator as a sine tank, dividers, 15 ps step) | 1 | 1 | 1 | 1 | settling bench, schematic, CI run 2026-12-24 06:49 |
-| settling: drift over the lock window, ppm / last failed the meter, µs | below 3 | +1.27 / 2.30 | +1.54 / 2.31 | +0.61 / 1.96 | settling bench, schematic, CI run 2026-12-24 06:49 |
-| settling: frequency error at hand-over, ppm / at µs | none | +656 / 0.36 | +663 / 0.30 | +587 / 0.39 | settling bench, schematic, CI run 2026-12-24 06:49 |
-| ten cycles: count / sign | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | ten_cycles bench, schematic, CI run 2026-12-24 06:49 |
-| PFD residual over ten cycles, ps | none | −10.1 | +3.3 | −6.2 | ten_cycles bench, schematic, CI run 2026-12-24 06:49 |
+| lowest frequency, GHz | at most 3.12 | 2.928 | 2.806 | 3.080 | vco bench, schematic, CI run 2026-12-24 16:28 |
+| highest frequency, GHz | at least 3.28 | 3.494 | 3.330 | 3.682 | vco bench, schematic, CI run 2026-12-24 16:28 |
+| least band overlap, % of a step | at least 30 | 128.9 | 103.9 | 158.2 | vco bench, schematic, CI run 2026-12-24 16:28 |
+| vctrl margin after temperature drift, mV | at least 0 (own row) | 227.7 | 157.0 | 232.9 | vco bench, schematic, CI run 2026-12-24 16:28 |
+| least reach of a band, band steps | at least 2 (own row) | 2.37 | 2.11 | 2.70 | vco bench, schematic, CI run 2026-12-24 16:28 |
+| collector voltage while conducting, V | at most 1.4 (own row) | 1.43 | 1.34 | 1.54 | vco bench, schematic, CI run 2026-12-24 16:28 |
+| dead zone, reference leads / feedback leads, ps | 40 to 130 | 80.9 / 86.1 | 91.4 / 98.3 | 73.1 / 77.2 | discriminator bench, schematic, CI run 2026-12-24 16:28 |
+| dead zone over 10 mismatch seeds, ps | 40 to 130 | 68.6 to 91.1 | | | discriminator bench, schematic, CI run 2026-12-24 16:28 |
+| missed loss-of-lock flags | 0 | 0 | 0 | 0 | discriminator bench, schematic, CI run 2026-12-24 16:28 |
+| activity threshold past the pump's edge, ps | at least 0 (own row) | 6.7 to 8.1 | 5.3 to 9.8 over the corners | | discriminator bench, schematic, CI run 2026-12-24 16:28 |
+| worst idle leak into vctrl, pA | at most 50 (own row) | 9.9 | 4.9 | 23.6 | discriminator bench, schematic, CI run 2026-12-24 16:28 |
+| pump charge 10 ps past the edge against I·Δt, % | ±30 (own row) | 379 | 502 | 284 | discriminator bench, schematic, CI run 2026-12-24 16:28 |
+| closed-loop bandwidth, MHz | 2 to 5 | 3.29 | 4.73 | 4.56 | model bench (linear model fed by block benches), CI run 2026-12-24 16:28 |
+| closed-loop peaking, dB | at most 1.5 | 0.63 | 1.00 | 0.62 | model bench, CI run 2026-12-24 16:28 |
+| lock from cold start, band search included, µs | at most 20 | 9.35 | 10.94 | 8.20 | model bench (real-number models and RTL), CI run 2026-12-24 16:28 |
+| 0.5 % frequency error flagged after, cycles | at most 1024 | 909 | 909 | 909 | model bench, CI run 2026-12-24 16:28 |
+| false frequency flags over 20,000 cycles in lock | 0 | 0 | 0 | 0 | model bench, CI run 2026-12-24 16:28 |
+| logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | logic bench (model, typical parameters), CI run 2026-12-24 16:28 |
+| loop locked under the stricter meter, 0.70 µs after a 20 ps release | 1 | 1 | 1 | 0 | loop bench, schematic, CI run 2026-12-24 16:28 |
+| loop: drift over the lock window, ppm / distance from the zero, ps | below 3 / 10 | +1.08 / −0.01 | −0.25 / +0.32 | +3.75 / −1.76 | loop bench, schematic, CI run 2026-12-24 16:28 |
+| loop: closed run's start from the open runs' estimate, ppm | none | +1.8 | −53.0 | +44.3 | loop bench, schematic, CI run 2026-12-24 16:28 |
+| power in lock, mW | at most 36 | 21.17 | 19.42 | 22.36 | loop bench, schematic, CI run 2026-12-24 16:28 |
+| PFD residual in lock, ps | ±20 (own row) | −11.1 | −4.0 | −7.2 | loop bench, schematic, CI run 2026-12-24 16:28 |
+| model against transistors on the phase step, % | at most 20 | 30.3 | 61.8 | 112.7 | loop bench, schematic and real-number model, CI run 2026-12-24 16:28 |
+| output swing, differential peak, V | none | 0.743 | 0.702 | 0.730 | loop bench, schematic, CI run 2026-12-24 16:28 |
+| settling run locked, 3.40 µs after release (fitted oscillator as a sine tank, dividers, 15 ps step) | 1 | 1 | 1 | 1 | settling bench, schematic, CI run 2026-12-24 16:28 |
+| settling: drift over the lock window, ppm / last failed the meter, µs | below 3 | +1.64 / 2.39 | +1.77 / 2.34 | +0.88 / 2.06 | settling bench, schematic, CI run 2026-12-24 16:28 |
+| settling: frequency error at hand-over, ppm / at µs | none | +642 / 0.35 | +658 / 0.29 | +567 / 0.38 | settling bench, schematic, CI run 2026-12-24 16:28 |
+| ten cycles: count / sign | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | ten_cycles bench, schematic, CI run 2026-12-24 16:28 |
+| PFD residual over ten cycles, ps | none | −10.4 | +3.1 | −6.6 | ten_cycles bench, schematic, CI run 2026-12-24 16:28 |
 | PFD error with the sampler on its zero, ps | none | −10.0 | −7.8 | −6.9 | alignment bench, schematic, 2026-12-23 |
 
-The loop, settling and ten_cycles figures come from the CI run on a clean clone started at 06:49 on
-2026-12-24, in which every long run had its fixed length. The loop locks at slow and fast under the
-stricter meter and not at typical: there the open loop was within 0.1 ppm and the phase ended 0.27 ps
-from the zero, but it still drifts +3.49 ppm against 3 at the run's end, the loop's own slow tail after
-the 20 ps step, which the linear loop puts at +1.79 ppm. At slow and fast the closed run started −56 and
-−16 ppm from the open runs' estimate, so those runs carried a frequency step as well. The settling run
-locks on the right point at every corner from one VCO period and 500 ppm off. Its 15 ps step fails its
-own check against 5 ps, as the design notes record. `signoff/pending`
-lists every row that is not met or not measured, with its reason.
-The crossed corners are in `doc/crossings.rst`. `doc/lock.png` shows the typical loop run of the CI
-run of 2026-12-23, before the 20 ps release, and is not yet redrawn from the new runs (sampled phase error and vctrl), and `doc/tuning.png` the tuning curves from the vco bench logs of the first
+The loop, settling, ten_cycles and model figures come from the CI run on a clean clone of 7bbdff9
+started at 16:28 on 2026-12-24, in which every long run had its fixed length. The loop filter's R is now
+11.4 kΩ at typical, 15 % above the first loop's, which speeds the tail after the 20 ps step where the
+loop is slowest. The loop locks at typical and slow under the stricter meter (drift +1.08 and −0.25 ppm)
+and not at fast. There the closed run started +44 ppm from the open runs' estimate, so it carried a
+frequency step beside the phase error, and it drifts +3.75 ppm against 3 at the run's end; the design
+notes say what is known of that offset. The settling run locks on the right point at every corner from
+one VCO period and 500 ppm off. Its 15 ps step fails its own check against 5 ps, as the design notes
+record. `signoff/pending` lists every row that is not met or not measured, with its reason.
+The crossed corners are in `doc/crossings.rst`. `doc/lock.png` shows the typical loop run with the 11.4 kΩ filter (sampled phase error and the mean
+of vctrl over each reference cycle; loop bench, schematic, signoff sim of 2026-12-24, whose figures the CI
+run above repeats), and `doc/tuning.png` the tuning curves from the vco bench logs of the first
 loop's CI run; `tools/plots.py` generates both.
 
 ### Run time
 
 Every long run has a fixed simulated length set by count in its bench, and a CPU budget that includes
 its tuning and pre-roll (architecture, Verification). Each bench prints its own CPU time as `cpu_s`.
-The figures are from the CI run on a clean clone of db7d27e started at 09:07 on 2026-12-24 on 8 cores,
-which took 93.5 minutes in all (signoff's spec check 82.4 minutes, its fault reruns 10.0) against the 90
-aimed at and CI's limit of 120, and ended SIGNOFF OPEN. Its figures equal those of the run started at
-06:49 on the parent commit, which took 82 minutes, but each bench's CPU time is 12 to 33 % higher. The
-fast loop bench missed its budget in this run, and the whole run missed 90 minutes; both stand on the
-pending list as `ci_time`. A second run, on a clean clone of 17a8bf4 started at 10:46, gave the same
-figures in 106.5 minutes, with CPU times another 10 to 20 % higher (loop 4534, 3898 and 5712; settling
-3702, 3563 and 3855; ten_cycles 1154, 1127 and 1347; model 353, 351 and 371): the loop at typical and
-fast and ten_cycles at fast over their budgets.
+The figures are from the CI run on a clean clone of 7bbdff9 started at 16:28 on 2026-12-24 on 8 cores,
+which took 92 minutes in all (signoff's spec check 80.5 minutes, its fault reruns 10.4) against the 90
+aimed at and CI's limit of 120, and ended SIGNOFF OPEN. The fast loop bench missed its budget (4,635
+against 4,500 CPU s), and the whole run missed 90 minutes; both stand on the pending list as `ci_time`.
+Earlier runs of the same decks on this machine took 82 to 106.5 minutes, with CPU times that differed by
+up to a third from run to run.
 
 | bench | simulated after release | budget, CPU s | typical | slow | fast |
 |---|---|---|---|---|---|
-| loop | 0.70 µs | 4500 | 3820 | 3398 | 4902 |
-| settling | 3.40 µs at a 15 ps step | 5100 | 3236 | 3084 | 3352 |
-| ten_cycles | ten reference cycles | 1200 | 1033 | 1074 | 1158 |
-| model | | 600 | 312 | 310 | 333 |
+| loop | 0.70 µs | 4500 | 3833 | 3367 | 4635 |
+| settling | 3.40 µs at a 15 ps step | 5100 | 3335 | 3154 | 3429 |
+| ten_cycles | ten reference cycles | 1200 | 987 | 975 | 1136 |
+| model | | 600 | 334 | 341 | 396 |
 
-The fast loop bench sets the end of the spec check: its kick, probe and three open runs end about 26
-minutes in, and its closed run takes about 60 minutes more. In the last 20 minutes of the spec check at
-most three of the eight cores are busy.
+The fast loop bench sets the end of the spec check: its kick, probe and open runs end about 23 minutes
+in, and its closed run takes about 57 minutes more (3,448 CPU s). The other long benches had ended by
+then.
 
 ## Tools
 
