@@ -673,13 +673,13 @@ module pll_bench;
         start_frequency = band_frequency(code, target + sign * PARK_OFFSET / gain);
         pfd_error = sign > 0 ? -(model_parameter("dead_zone_down") + 1e-12) : model_parameter("dead_zone_up") + 1e-12;
         room = model_parameter("replica_delay") + pfd_error + 10e-12;
+        if (room < 0.5e-9) room = 0.5e-9;
         for (int cycle = 0; cycle < 8; cycle++) begin
             @(negedge reference);
             fall = now_seconds();
             phase_at_fall = analog.tank_phase + analog.tank_frequency * (fall - analog.tank_phase_time);
             wraps = $ceil((phase_at_fall - divided_phase) / DIVIDE_RATIO);
-            if ((divided_phase + DIVIDE_RATIO * wraps - phase_at_fall) / analog.tank_frequency
-                    > (0.5e-9 > room ? 0.5e-9 : room)) break;
+            if ((divided_phase + DIVIDE_RATIO * wraps - phase_at_fall) / analog.tank_frequency > room) break;
         end
         analog.loop_filter.preset(target + sign * PARK_OFFSET / gain);
         analog.pfd.clear();
