@@ -83,6 +83,8 @@ module pll_bench;
     logic        divided;
     logic        activity;
     logic        lol;
+    logic        activity_returned;
+    logic        lol_returned;
     logic        state3, state2, state1, state0;
 
     pll_control control (
@@ -90,8 +92,8 @@ module pll_bench;
         .bias_enable (control_bias_enable), .precharge (control_precharge), .fll_enable (control_fll_enable),
         .sspd_enable (control_sspd_enable), .gate (control_gate), .lol_clear (control_lol_clear),
         .activity_clear (control_activity_clear), .out_enable (control_out_enable), .band (control_band),
-        .pump_gain, .divided, .activity, .lol, .state ({state3, state2, state1, state0}),
-        .locked, .cal_fail, .frequency_error, .reference_lost);
+        .pump_gain, .divided, .activity (activity_returned), .lol (lol_returned),
+        .state ({state3, state2, state1, state0}), .locked, .cal_fail, .frequency_error, .reference_lost);
 
     // PRESET DRIVE
     // The phase-step case drives the macro as the transistor loop bench does: preset codes and the
@@ -106,7 +108,8 @@ module pll_bench;
     logic        handover_lol_clear;
 
     sspd_handover handover (
-        .reference, .reset_n (handover_reset_n), .activity, .lol, .helper_enable_request (helper_request),
+        .reference, .reset_n (handover_reset_n), .activity (activity_returned), .lol (lol_returned),
+        .helper_enable_request (helper_request),
         .fll_enable (handover_fll_enable), .sspd_enable (handover_sspd_enable),
         .activity_clear (handover_activity_clear), .lol_clear (handover_lol_clear));
 
@@ -116,6 +119,8 @@ module pll_bench;
     logic       fll_enable;
     logic       sspd_enable;
     logic       gate;
+    logic       lol_clear_sent;
+    logic       activity_clear_sent;
     logic       lol_clear;
     logic       activity_clear;
     logic       out_enable;
@@ -129,10 +134,31 @@ module pll_bench;
     assign fll_enable = preset_mode ? handover_fll_enable : control_fll_enable;
     assign sspd_enable = preset_mode ? handover_sspd_enable : control_sspd_enable;
     assign gate = preset_mode ? 1'b1 : control_gate;
-    assign lol_clear = preset_mode ? handover_lol_clear : control_lol_clear;
-    assign activity_clear = preset_mode ? handover_activity_clear : control_activity_clear;
+    assign lol_clear_sent = preset_mode ? handover_lol_clear : control_lol_clear;
+    assign activity_clear_sent = preset_mode ? handover_activity_clear : control_activity_clear;
     assign out_enable = preset_mode ? 1'b1 : control_out_enable;
     assign band = preset_mode ? preset_band : control_band;
+
+    // PORT DELAYS
+    // The clears reach the macro clear_delay after the logic drives them, and the flops' outputs reach
+    // the logic flag_delay after they change, each edge on its own as on a wire. Both are zero, and
+    // the ports wired straight through, unless a case sets them.
+    real  clear_delay = 0.0;
+    real  flag_delay = 0.0;
+    logic activity_clear_late;
+    logic lol_clear_late;
+    logic activity_late;
+    logic lol_late;
+
+    always @(activity_clear_sent) activity_clear_late <= #(clear_delay * 1e12) activity_clear_sent;
+    always @(lol_clear_sent) lol_clear_late <= #(clear_delay * 1e12) lol_clear_sent;
+    always @(activity) activity_late <= #(flag_delay * 1e12) activity;
+    always @(lol) lol_late <= #(flag_delay * 1e12) lol;
+
+    assign activity_clear = clear_delay == 0.0 ? activity_clear_sent : activity_clear_late;
+    assign lol_clear = clear_delay == 0.0 ? lol_clear_sent : lol_clear_late;
+    assign activity_returned = flag_delay == 0.0 ? activity : activity_late;
+    assign lol_returned = flag_delay == 0.0 ? lol : lol_late;
 
     pll_analog_model analog (
         .ref_in (reference), .band3 (band[3]), .band2 (band[2]), .band1 (band[1]), .band0 (band[0]),
@@ -410,6 +436,92 @@ module pll_bench;
         if (flags != 0) fail($sformatf("%0d flags in %0d cycles of lock", flags, HOLD_CYCLES));
         if (error_low < offset - PHASE_TOLERANCE || error_high > offset + PHASE_TOLERANCE)
             fail("the sampled phase left the SSPD's zero while locked");
+    endtask
+
+    // CASE: CLEAR ROUND TRIP
+    // The logic bench runs this case on a gate netlist of the logic in which every flop sits behind a
+    // 0.5 ns clock tree and every gate fed by the reference port sees it at once. The clears' round trip
+    // through the macro is swept from 0 to 1 ns, half of it on the way to the macro and half on the way
+    // back. At each delay the loop must lock from cold, and a 1 ns step of the reference's phase either
+    // way must turn the SSPD off and report the loss of lock before the loop locks again. With the
+    // reference late, dn_out begins before the reference rises, so only its tail can set the flops.
+    localparam real CLOCK_INSERTION = 0.5e-9;
+    localparam int  ROUND_TRIP_POINTS = 5;
+    localparam real ROUND_TRIP_SPACING = 0.25e-9;
+    localparam real STEP_PHASE = 1e-9;
+    localparam int  REPORT_LIMIT = 6;               // reference cycles from the stepped edge
+
+    real insertion_seen;
+
+    task automatic stepped_phase(string label, real step, output int worst);
+        int  sspd_off = -1;
+        int  lock_off = -1;
+        bit  found;
+        real lock_time;
+        worst = 0;
+        @(negedge reference);
+        aligned_rise = last_rise + REFERENCE_PERIOD + step;
+        for (int cycle = 1; cycle <= REPORT_LIMIT && (sspd_off < 0 || lock_off < 0); cycle++) begin
+            @(posedge reference);
+            if (sspd_off < 0 && sspd_enable === 1'b0) sspd_off = cycle;
+            if (lock_off < 0 && locked === 1'b0) lock_off = cycle;
+        end
+        if (sspd_off < 0) fail($sformatf("%s: the SSPD still on %0d cycles after the step", label, REPORT_LIMIT));
+        if (lock_off < 0) fail($sformatf("%s: locked still high %0d cycles after the step", label, REPORT_LIMIT));
+        if (sspd_off < 0 || lock_off < 0) begin
+            worst = REPORT_LIMIT + 1;
+            return;
+        end
+        worst = sspd_off > lock_off ? sspd_off : lock_off;
+        wait_for_lock($rtoi(LOCK_LIMIT / REFERENCE_PERIOD), found, lock_time);
+        if (!found) begin
+            fail($sformatf("%s: no lock within %0.0f us of the step", label, microseconds(LOCK_LIMIT)));
+            return;
+        end
+        $display("%s: SSPD off after %0d cycles, lock lost after %0d, locked again after %0.2f us", label, sspd_off,
+                 lock_off, microseconds(lock_time));
+        check_locked($sformatf("%s: after lock", label));
+    endtask
+
+    task automatic case_clear_round_trip();
+        int  worst = 0;
+        bit  found;
+        real lock_time;
+        for (int point = 0; point < ROUND_TRIP_POINTS; point++) begin
+            real   round_trip = point * ROUND_TRIP_SPACING;
+            string label = $sformatf("round trip %0.2f ns", round_trip * 1e9);
+            int    cycles_taken;
+            clear_delay = round_trip / 2.0;
+            flag_delay = round_trip / 2.0;
+
+            // bias_enable is a flop on the rising edge, so its first rise shows the tree.
+            insertion_seen = -1.0;
+            fork
+                begin
+                    @(posedge control_bias_enable);
+                    insertion_seen = now_seconds() - last_rise;
+                end
+            join_none
+            cold_start(label, found, lock_time);
+            if (magnitude(insertion_seen - CLOCK_INSERTION) > 1e-12) begin
+                fail($sformatf("%s: bias_enable rose %0.3f ns after the reference, not behind a %0.1f ns clock tree",
+                               label, insertion_seen * 1e9, CLOCK_INSERTION * 1e9));
+                return;
+            end
+            if (!found) continue;
+            $display("%s: locked after %0.2f us", label, microseconds(lock_time));
+            cycles(200);
+
+            stepped_phase({label, ", reference early"}, -STEP_PHASE, cycles_taken);
+            if (cycles_taken > worst) worst = cycles_taken;
+            cycles(200);
+            stepped_phase({label, ", reference late"}, STEP_PHASE, cycles_taken);
+            if (cycles_taken > worst) worst = cycles_taken;
+        end
+        clear_delay = 0.0;
+        flag_delay = 0.0;
+        $display("insertion_ns = %0.3f", insertion_seen * 1e9);
+        $display("report_cycles = %0d", worst);
     endtask
 
     // CASE: CALIBRATION FAILURE
@@ -811,6 +923,7 @@ module pll_bench;
         else if (case_name == "frequency_step") case_frequency_step();
         else if (case_name == "frequency_tolerance") case_frequency_tolerance();
         else if (case_name == "lock_hold") case_lock_hold();
+        else if (case_name == "clear_round_trip") case_clear_round_trip();
         else if (case_name == "calibration_fail_low" || case_name == "calibration_fail_high") case_calibration_fail();
         else if (case_name == "stopped_clock") case_stopped_clock();
         else if (case_name == "stopped_in_lock") case_stopped_in_lock();

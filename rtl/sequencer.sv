@@ -85,8 +85,9 @@ module sequencer
     logic                   out_allowed;
 
     // DISCRIMINATOR FLOPS
-    // The flops are cleared while the reference is low and set in its high phase, so they are
-    // read at the falling edge, as the hand-over reads them, and retimed to the rising edge.
+    // The flops are cleared from just after the falling edge until the rising edge and set in the
+    // high phase, so they are read at the falling edge, as the hand-over reads them, and retimed to
+    // the rising edge.
     always_ff @(negedge reference or negedge reset_n) begin
         if (!reset_n) begin
             activity_fall <= 1'b0;

@@ -20,12 +20,29 @@ module sspd_handover #(
     localparam int COUNT_WIDTH = $clog2(QUIET_CYCLES);
 
     logic [COUNT_WIDTH-1:0] quiet_count;
+    logic                   clear_launch;       // toggles at the falling edge
+    logic                   clear_follow;       // copies it at the rising edge
+    logic                   clear_armed;
 
     // FLOP CLEARS
-    // A dn_out pulse can begin while the clears are still high. It ends after pfd_reference rises, which
-    // lags reference by the replica chain, so the flops must be set by the level of their inputs.
-    assign activity_clear = ~reference;
-    assign lol_clear      = ~reference;
+    // Each clear rises from a flop on the falling edge that reads the flops, so no capture can read
+    // its own clear, and the flow's SDC constrains the round trip through the macro. It falls with the
+    // reference itself, because a dn_out pulse that begins before the rising edge ends when pfd_reference
+    // rises (0.5 to 0.9 ns later), and a flop behind the clock tree would release the clear about as late.
+    // The gate cannot glitch, since both of its inputs move the same way at each edge.
+    always_ff @(negedge reference or negedge reset_n) begin
+        if (!reset_n) clear_launch <= 1'b0;
+        else clear_launch <= !clear_follow;
+    end
+
+    always_ff @(posedge reference or negedge reset_n) begin
+        if (!reset_n) clear_follow <= 1'b0;
+        else clear_follow <= clear_launch;
+    end
+
+    assign clear_armed    = clear_launch ^ clear_follow;
+    assign activity_clear = clear_armed & !reference;
+    assign lol_clear      = clear_armed & !reference;
 
     // HAND-OVER
     // No synchroniser: near lock the flops are set within a few hundred ps of the rising edge, half a period

@@ -43,11 +43,27 @@ module sspd_handover_tb;
         end
     endtask
 
+    // The clears are low in reset, and high exactly while the reference is low from the first falling
+    // edge after it. In the falling edge's own time step they are still low, because a flop launches them.
+    bit clearing = 1'b0;
+
+    always @(negedge reset_n) clearing = 1'b0;
+
+    always @(negedge reference) begin
+        check(activity_clear === 1'b0 && lol_clear === 1'b0, "a clear rose with the falling edge itself");
+        if (reset_n) clearing = 1'b1;
+    end
+
     always @(reference) begin
         #1;
         if (reset_n) check_known("after a clock edge");
-        check(activity_clear === ~reference, "activity_clear must be high exactly while reference is low");
-        check(lol_clear === ~reference, "lol_clear must be high exactly while reference is low");
+        if (!reset_n) begin
+            check(activity_clear === 1'b0, "activity_clear must be low in reset");
+            check(lol_clear === 1'b0, "lol_clear must be low in reset");
+        end else if (clearing) begin
+            check(activity_clear === ~reference, "activity_clear must be high exactly while reference is low");
+            check(lol_clear === ~reference, "lol_clear must be high exactly while reference is low");
+        end
     end
 
     // STIMULUS
