@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+import identify
 import lockmeter
 import wrdata
 
@@ -80,7 +81,7 @@ def bench(name, main):
     """Run a bench's main; a run or measurement error ends it with status 2 and its reason."""
     try:
         sys.exit(main())
-    except (RunError, lockmeter.LockmeterError) as error:
+    except (RunError, lockmeter.LockmeterError, identify.IdentifyError) as error:
         log(f"{name}: {error}")
         sys.exit(2)
 
@@ -385,7 +386,7 @@ def instances(path=ROOT / "spice/pll_analog.spice"):
     return found
 
 
-def top_level(folder, replace):
+def top_level(folder, replace, stem="pll_analog_swapped"):
     """A copy of the top level in folder with some instances replaced by other lines; returns its path."""
     text = (ROOT / "spice/pll_analog.spice").read_text().replace("\n+", " ")
     lines = []
@@ -397,7 +398,7 @@ def top_level(folder, replace):
             lines.append(line)
     if replace:
         raise RunError(f"the top level has no instance {', '.join(replace)}")
-    path = folder / "pll_analog_swapped.spice"
+    path = folder / f"{stem}.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -745,6 +746,7 @@ class Loop:
     top: tuple = (ROOT / "spice/pll_analog.spice",)
     kick: tuple = tuple(KICK)
     presets: dict = field(default_factory=dict)
+    open_gain: float = float("nan")     # Hz/V between the first open run and its twin, where one ran
 
     def initial(self):
         """Loop filter charged to vctrl, the slow nodes, and the push that starts the oscillator."""
@@ -805,6 +807,7 @@ class Loop:
                 first, first_vctrl = open_frequency(columns)
                 if vctrl != first_vctrl and (found - first) / (vctrl - first_vctrl) > 0:
                     gain = (found - first) / (vctrl - first_vctrl)
+                    self.open_gain = gain
                 previous = (found + gain * (held - vctrl), held)
                 log(f"open loop probe: preset {twin.vctrl:.4f} V, {previous[0] / 1e9:.6f} GHz once vctrl reaches C1 "
                     f"at {held:.4f} V (run open_probe)")
@@ -936,9 +939,32 @@ def predicted_window(errors, cycles):
 
 # THE WHOLE TRANSISTOR LOOP
 
+# Each pump's current into vctrl comes through a 0 V ammeter of its own, and C1's node is read too.
+METERED = {"xsspd": "vsspd_meter", "xfll": "vfll_meter"}
+PUMP_PROBES = {"xsspd": "i(v.xpll.vsspd_meter)", "xfll": "i(v.xpll.vfll_meter)"}
+C1_PROBE = f"v(xpll.xlf.{FILTER_NODE})"
 LOOP_PROBES = [PROBES[name] for name in (
     "v(sample_clock)", "v(sb_p)", "v(sb_n)", "v(divided)", "v(up_out)", "v(dn_out)", "v(pfd_reference)",
-    "v(vctrl)", "v(sspd_enable)", "v(clk_out_p)", "v(clk_out_n)", "i(vdd)")] + ["v(xpll.tank_p)", "v(xpll.tank_n)"]
+    "v(vctrl)", "v(sspd_enable)", "v(clk_out_p)", "v(clk_out_n)", "i(vdd)")] + [
+    "v(xpll.tank_p)", "v(xpll.tank_n)", *PUMP_PROBES.values(), C1_PROBE]
+CYCLE_TABLE = "cycles.txt"
+
+
+def metered_top_level(folder):
+    """A copy of the top level whose sspd and fll_pump reach vctrl each through its own ammeter."""
+    parts = instances()
+    lines = {}
+    for instance, meter in METERED.items():
+        if instance not in parts:
+            raise RunError(f"the top level lost {instance}")
+        words = parts[instance].split()
+        if words.count("vctrl") != 1:
+            raise RunError(f"{instance} does not name vctrl exactly once: {parts[instance]}")
+        net = f"vctrl_{instance[1:]}"
+        words[words.index("vctrl")] = net
+        lines[instance] = "\n".join([f"* {meter} is a 0 V source used only as an ammeter, {instance} into vctrl",
+                                     " ".join(words), f"{meter} {net} vctrl 0"])
+    return top_level(folder, lines, stem="pll_analog_metered")
 
 
 @dataclass
@@ -948,6 +974,8 @@ class WholeLoop:
     enabled: float              # s, sspd_enable through vdd/2 after release, nan if never
     phase: np.ndarray           # one row a reference cycle from release: s after release, sampled error at
                                 # the sampler buffer and at the tank, both in ps
+    cycles: dict                # identify.COLUMNS, one row a whole reference cycle from release
+    open_gain: float            # Hz/V, the open runs' own gain
 
 
 @dataclass
@@ -1001,7 +1029,8 @@ def whole_loop(corner, tuning, prepared, zero, linear, ranges, lol, log=log, nam
         f"the linear loop predicts {drift:+.2f} ppm and {final - zero:+.2f} ps from the zero at the run's end")
 
     stop = first + LOOP_CYCLES * REFERENCE_PERIOD
-    data = loop.closed(edges, reference_edges(first, stop), stop, name, LOOP_PROBES)
+    metered = replace(loop, top=(metered_top_level(corner.folder),))
+    data = metered.closed(edges, reference_edges(first, stop), stop, name, LOOP_PROBES)
     columns = waveforms(data, LOOP_PROBES)
     window = stop - lockmeter.REFERENCE_CYCLES * REFERENCE_PERIOD
     figures = lockmeter.assess(columns, corner.vdd, first, zero, release_error=release.offset * 1e12,
@@ -1035,4 +1064,14 @@ def whole_loop(corner, tuning, prepared, zero, linear, ranges, lol, log=log, nam
     at_tank += round((errors[0] - at_tank[0]) / lockmeter.VCO_PERIOD) * lockmeter.VCO_PERIOD
 
     enabled = rising_time(columns, "v(sspd_enable)", corner.vdd, first)
-    return WholeLoop(figures, first, enabled, np.column_stack([instants - first, errors, at_tank]))
+
+    # CYCLE BY CYCLE
+    cycles = identify.cycle_rows(columns["time"], columns["v(xpll.tank_p)"] - columns["v(xpll.tank_n)"], instants,
+                                 at_tank * 1e-12, columns[PUMP_PROBES["xsspd"]], columns[PUMP_PROBES["xfll"]],
+                                 columns["v(vctrl)"], columns[C1_PROBE], enabled, first)
+    identify.write_table(corner.folder / CYCLE_TABLE, cycles)
+    log(f"per reference cycle from release (run {name}, table {corner.folder / CYCLE_TABLE}):")
+    for index in range(len(cycles["cycle"])):
+        log("  " + identify.row_text(cycles, index))
+    return WholeLoop(figures, first, enabled, np.column_stack([instants - first, errors, at_tank]), cycles,
+                     loop.open_gain)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import os
 import sys
 from dataclasses import dataclass
@@ -12,6 +13,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "bench"))
 
 import blocks                                   # noqa: E402
+import identify                                 # noqa: E402
 import lockmeter                                # noqa: E402
 import logic_bench                              # noqa: E402
 import loop_model                               # noqa: E402
@@ -20,6 +22,7 @@ from pllrun import RunError, log                # noqa: E402
 
 FILTER_STEP = 1e-9              # the real-number filter's observation step, well under its 15 ns time constant
 PARAMETER_FILE = "model_parameters.txt"
+IDENTIFICATION_FILE = "identification.json"
 # The whole loop reaches 3.2 GHz 26 mV below the oscillator bench's vlock (open loop, typical).
 LOOP_VCTRL_SHIFT = -0.026
 
@@ -278,6 +281,104 @@ def compare(measured, loop, whole, compiled, parameters):
             predicted)
 
 
+# EACH BLOCK INSIDE THE LOOP
+
+def identification(measured, loop, whole, folder):
+    """Each block's transfer read cycle by cycle from the whole loop's run, beside its block bench's, and
+    the block loop refitted to the run's own step response. Writes what tools/inloop_terms.py needs."""
+    rows, sspd, oscillator, network = whole.cycles, measured.sspd, measured.oscillator, measured.loop_filter
+    zero = sspd.zero * 1e12
+    figures = {}
+
+    # DETECTOR AND PUMP
+    plain, curved, release = identify.detector(rows, zero)
+    first = identify.first_enabled(rows)
+    release_error = float(rows["error_ps"][first] - zero)
+    block_gain = sspd.slope * sspd.gm * sspd.pump_ratio * blocks.REFERENCE_PERIOD * 1e3
+    sweep_gain, sweep_curvature, sweep_release, sweep_memory = identify.block_detector(
+        sspd.cycles, sspd.zero, blocks.NEAR, release_error)
+    helper = float(np.max(np.abs(rows["fll_fc"][first:])))
+    figures.update({
+        "id_charge_per_ps_fc": float(plain.gains[0]), "block_charge_per_ps_fc": block_gain,
+        "id_settled_charge_per_ps_fc": plain.settled, "block_sweep_charge_per_ps_fc": sweep_gain,
+        "id_memory_1": plain.memory(1), "id_memory_2": plain.memory(2), "block_memory_1": sweep_memory,
+        "id_zero_ps": plain.zero, "block_zero_ps": zero,
+        "id_charge_rms_fc": plain.rms,
+        "id_curvature_fc_per_ps2": curved.curvature, "block_curvature_fc_per_ps2": sweep_curvature,
+        "id_curved_settled_charge_per_ps_fc": curved.settled,
+        "id_curved_memory_1": curved.memory(1), "id_curved_memory_2": curved.memory(2),
+        "id_release_error_ps": release_error,
+        "id_release_ratio_1": release[0], "id_release_ratio_2": release[1], "block_release_ratio": sweep_release,
+        "id_helper_charge_max_fc": helper,
+    })
+    log(f"in the loop, sspd and pump: {plain.gains[0]:.4f} fC/ps in the first cycle, memory {plain.memory(1):+.3f} "
+        f"and {plain.memory(2):+.3f} of the settled {plain.settled:.4f} fC/ps (+-{plain.spread[0]:.4f}, "
+        f"{plain.spread[1]:.4f}, {plain.spread[2]:.4f} fC/ps), zero {plain.zero:.2f} ps, rms {plain.rms:.3f} fC over "
+        f"{plain.count} cycles; block bench {block_gain:.4f} fC/ps, sweep {sweep_gain:.4f} fC/ps, memory "
+        f"{sweep_memory:+.3f}, zero {zero:.2f} ps")
+    log(f"in the loop, with a square term: {curved.curvature:+.5f} fC/ps^2 (block sweep {sweep_curvature:+.5f}), "
+        f"settled {curved.settled:.4f} fC/ps, memory {curved.memory(1):+.3f} and {curved.memory(2):+.3f}, "
+        f"rms {curved.rms:.3f} fC")
+    log(f"release {release_error:+.2f} ps from the zero: the first two cycles with the SSPD on move "
+        f"{release[0]:.3f} and {release[1]:.3f} of the settled charge that the later cycles give at their errors "
+        f"(block sweep at that error {sweep_release:.3f} of its slope); the helper moves at most {helper:.4f} fC a "
+        "cycle")
+
+    # OSCILLATOR
+    kvco = identify.loop_kvco(rows)
+    vctrl = float(np.mean(rows["vctrl_v"][first:]))
+    figures.update({
+        "id_kvco_mhz_per_v": kvco.kvco / 1e6, "block_kvco_mhz_per_v": oscillator.kvco / 1e6,
+        "open_kvco_mhz_per_v": whole.open_gain / 1e6, "id_kvco_rms_ppm": kvco.rms,
+        "id_kvco_lag_mhz_per_v": kvco.lag_kvco / 1e6, "id_kvco_lag_share": kvco.lag_share,
+        "id_kvco_lag_ns": kvco.lag_time * 1e9, "id_kvco_lag_rms_ppm": kvco.lag_rms, "id_vctrl_v": vctrl,
+    })
+    log(f"in the loop, oscillator at band {oscillator.band} and {vctrl:.4f} V: K_VCO {kvco.kvco / 1e6:.1f} MHz/V "
+        f"(rms {kvco.rms:.2f} ppm), or {kvco.lag_kvco / 1e6:.1f} MHz/V with {kvco.lag_share:.3f} of it behind "
+        f"{kvco.lag_time * 1e9:.0f} ns (rms {kvco.lag_rms:.2f} ppm); oscillator bench {oscillator.kvco / 1e6:.1f} "
+        f"MHz/V, open runs {whole.open_gain / 1e6:.1f} MHz/V")
+
+    # FILTER
+    fitted = identify.filter_fit(rows)
+    figures.update({
+        "id_filter_r_kohm": fitted.resistor / 1e3, "block_filter_r_kohm": network.resistor / 1e3,
+        "id_filter_c1_pf": fitted.c1 * 1e12, "block_filter_c1_pf": network.c1 * 1e12,
+        "id_filter_c2_pf": fitted.c2 * 1e12, "block_filter_c2_pf": network.c2 * 1e12,
+        "id_filter_leak_na": fitted.leak * 1e9, "id_filter_charge_rms_fc": fitted.charge_rms,
+        "id_filter_c1_rms_uv": fitted.c1_rms,
+    })
+    log(f"in the loop, filter: R {fitted.resistor / 1e3:.3f} kOhm, C1 {fitted.c1 * 1e12:.2f} pF, C2 "
+        f"{fitted.c2 * 1e12:.3f} pF, {fitted.leak * 1e9:+.3f} nA besides the pumps (rms {fitted.charge_rms:.3f} fC "
+        f"and {fitted.c1_rms:.2f} uV); filter bench R {network.resistor / 1e3:.3f} kOhm, C1 {network.c1 * 1e12:.2f} "
+        f"pF, C2 {network.c2 * 1e12:.3f} pF")
+
+    # THE LOOP'S OWN STEP RESPONSE
+    instants, tank = whole.release + whole.phase[:, 0], whole.phase[:, 2] * 1e-12
+    errors, frequency = transistor_step(instants, tank, whole.enabled)
+    step = identify.step_fit(loop, errors, frequency, sspd.zero)
+    figures.update({
+        "loop_bw_mhz": loop_model.bandwidth(step.loop) / 1e6, "loop_peaking_db": loop_model.peaking_db(step.loop),
+        "loop_gain_scale": step.gain, "loop_zero_shift_ps": step.zero_shift * 1e12,
+        "loop_fit_rms_ps": step.rms * 1e12, "loop_fit_worst_ps": step.worst * 1e12,
+    })
+    log(f"the transistor loop's step response (a fit of the whole loop: the block loop with its gain x{step.gain:.3f} "
+        f"and its zero {step.zero_shift * 1e12:+.2f} ps, rms {step.rms * 1e12:.3f} ps, worst {step.worst * 1e12:.3f} "
+        f"ps): {figures['loop_bw_mhz']:.2f} MHz and {figures['loop_peaking_db']:.2f} dB against the model's "
+        f"{loop_model.bandwidth(loop) / 1e6:.2f} MHz and {loop_model.peaking_db(loop):.2f} dB")
+
+    record = {
+        "loop": {name: getattr(loop, name) for name in loop.__dataclass_fields__},
+        "zero": sspd.zero, "frequency_error": frequency, "errors": [float(value) for value in errors],
+        "charge_gains": [float(value) for value in plain.gains], "curvature": curved.curvature,
+        "curved_gains": [float(value) for value in curved.gains], "release_error": release_error * 1e-12,
+        "kvco": kvco.kvco, "lag_kvco": kvco.lag_kvco, "lag_share": kvco.lag_share, "lag_time": kvco.lag_time,
+        "resistor": fitted.resistor, "c1": fitted.c1, "c2": fitted.c2, "vlock": oscillator.vlock,
+        "band": oscillator.band,
+    }
+    (folder / IDENTIFICATION_FILE).write_text(json.dumps(record, indent=1) + "\n")
+    return figures
+
+
 # FIGURES
 
 def model_figures(measured, loop):
@@ -346,6 +447,7 @@ def main(argv=None):
         final, _, drift = predicted
         figures["linear_from_zero_ps"] = final - sspd.zero * 1e12
         figures["linear_drift_ppm"] = drift
+        figures.update(identification(measured, loop, whole, corner.folder))
     figures["blocks_cpu_s"] = measured.cpu
     figures["cpu_s"] = pllrun.children_cpu()
     pllrun.report(figures)
