@@ -16,6 +16,7 @@ import lockmeter                                # noqa: E402
 import logic_bench                              # noqa: E402
 import loop_model                               # noqa: E402
 import pllrun                                   # noqa: E402
+import settling_starts                          # noqa: E402
 from pllrun import RunError, log                # noqa: E402
 
 FILTER_STEP = 1e-9              # the real-number filter's observation step, well under its 15 ns time constant
@@ -214,6 +215,34 @@ def model_phase_step(compiled, parameters, band, vctrl, error, cycles):
     return np.array(rows)
 
 
+# THE SETTLING RUN'S STARTS AND THE LOOP RUN'S RELEASE
+
+def settling_figures(measured, compiled, parameters):
+    """The settling run's start with each sign of phase and frequency, through the real-number loop."""
+    oscillator, sspd = measured.oscillator, measured.sspd
+    return settling_starts.figures(compiled, parameters, oscillator.band,
+                                   lambda frequency: control_for(oscillator, oscillator.band, frequency),
+                                   sspd.zero + sspd.buffer_delay)
+
+
+def release_figures(loop, zero):
+    """Time after release at which the linear loop last fails the lock meter in the loop run, worst over
+    the 20 ps step and the 10 ppm preset of either sign. The track starts at the SSPD's first sample."""
+    cycles = pllrun.LOOP_CYCLES - pllrun.ENABLE_CYCLES
+    instants = (pllrun.ENABLE_CYCLES + np.arange(cycles)) * pllrun.REFERENCE_PERIOD
+    results = []
+    for step in (pllrun.RELEASE_STEP, -pllrun.RELEASE_STEP):
+        for preset in (pllrun.PRESET_TOLERANCE, -pllrun.PRESET_TOLERANCE):
+            track = loop_model.phase_step(loop, cycles, zero + step, preset * pllrun.TARGET_FREQUENCY, zero)
+            passed = settling_starts.meter(instants, track * 1e12, zero * 1e12, 0.0, None)[1]
+            settle, met = settling_starts.last_failed(instants, passed, 0.0)
+            log(f"linear loop run, {step * 1e12:+.0f} ps and {preset * 1e6:+.0f} ppm: last fails the meter at "
+                f"{settle * 1e6:.3f} us" + ("" if met else f", never meets it within {pllrun.LOOP_CYCLES} cycles"))
+            results.append((not met, settle))
+    never, settle = max(results)
+    return {"loop_settle_us": settle * 1e6, "loop_settle_met": int(not never)}
+
+
 # MODEL AGAINST TRANSISTORS
 
 RELEASE_SETTLE = 2              # reference cycles after release left out of the drift fit
@@ -330,6 +359,8 @@ def main(argv=None):
     # The loop's own rows need only the real-number phase step; the model bench prints the logic's figures.
     if arguments.mode == "model":
         figures.update(logic_figures(compiled, parameters))
+        figures.update(settling_figures(measured, compiled, parameters))
+        figures.update(release_figures(loop, measured.sspd.zero))
     if arguments.mode == "loop":
         if not hasattr(pllrun, "whole_loop"):
             raise RunError("bench/pllrun.py offers no whole_loop, so the transistor loop cannot run")

@@ -210,6 +210,25 @@ module pll_bench;
     end
     always @(posedge analog.tank) tank_edges++;
 
+    // EVENTS
+    // From events_from on, the phase-step case prints each divided edge with the oscillator cycles
+    // since the one before it, each helper pulse and each change of the SSPD enable, which is what
+    // the lock meter reads besides the sampled errors.
+    real    events_from = -1.0;
+    longint tank_edges_at_divided = 0;
+
+    function automatic bit showing_events();
+        return events_from >= 0.0 && now_seconds() >= events_from;
+    endfunction
+
+    always @(posedge divided) begin
+        if (showing_events()) $display("divided %0.9e %0d", now_seconds(), tank_edges - tank_edges_at_divided);
+        tank_edges_at_divided = tank_edges;
+    end
+    always @(posedge analog.up_out) if (showing_events()) $display("helper %0.9e up", now_seconds());
+    always @(posedge analog.dn_out) if (showing_events()) $display("helper %0.9e down", now_seconds());
+    always @(sspd_enable) if (showing_events()) $display("enable %0.9e %b", now_seconds(), sspd_enable);
+
     int releases_seen = 0;
     int steps_seen = 0;
 
@@ -835,6 +854,7 @@ module pll_bench;
         real frequency;
         real wanted;
         real crossing;
+        real clear_time;
         real sample_delay = model_parameter("sample_delay");
         real replica_delay = model_parameter("replica_delay");
         preset_mode = 1'b1;
@@ -858,7 +878,20 @@ module pll_bench;
         crossing = now_seconds() + ($floor(phase + frequency * (wanted - now_seconds()) + 0.5) - phase) / frequency;
         while (crossing - sample_delay - phase_error < now_seconds() + 2e-9) crossing += DIVIDE_RATIO / frequency;
         aligned_rise = crossing - sample_delay - phase_error;
+        events_from = aligned_rise;
+        $display("release %0.9e", aligned_rise);
+
+        // The PFD is cleared 1 ns before the earlier edge of the aligned pair, as a .ic would, so that it
+        // pairs the aligned edge with its own divided edge. Left as the pre-roll leaves it, it can hold a
+        // pulse from the divided edge before, which then takes the aligned edge, and it reads the start a
+        // whole reference period wrong from there on.
+        clear_time = aligned_rise + replica_delay + (phase_error < 0.0 ? phase_error : 0.0) - 1e-9;
+        if (clear_time <= now_seconds()) fail("no room to clear the PFD before the aligned edge");
         fork
+            if (clear_time > now_seconds()) begin
+                #((clear_time - now_seconds()) * 1e12);
+                analog.pfd.clear();
+            end
             begin
                 #((aligned_rise + 2e-9 - now_seconds()) * 1e12);
                 helper_request = 1'b1;

@@ -90,6 +90,19 @@ def test_phase_step_starts_at_the_requested_error(bench, error):
     assert found[0] == pytest.approx(error, abs=0.05e-12)
 
 
+@pytest.mark.parametrize("periods, side", [(1, "up"), (-1, "down")])
+def test_a_start_one_vco_period_off_reaches_the_helper_on_its_own_side(bench, periods, side):
+    # the PFD pairs the aligned edge with its own divided edge, whichever of the two comes first
+    text, code = logic_bench.run(bench, [f"+parameters={logic_bench.TYPICAL}", "+case=phase_step",
+                                         f"+phase_error={periods / 3.2e9}", "+cycles=30"])
+    assert code == 0, text
+    release = float(re.search(r"(?m)^release (\S+)$", text).group(1))
+    pulses = [(float(time), found) for time, found in re.findall(r"(?m)^helper (\S+) (\w+)$", text)]
+    assert pulses and all(time >= release for time, _ in pulses)
+    assert {found for _, found in pulses} == {side}
+    assert set(re.findall(r"(?m)^divided \S+ (\d+)$", text)) == {"32"}
+
+
 def test_phase_step_settles_at_the_sspd_zero(bench):
     text, code = logic_bench.run(bench, [f"+parameters={logic_bench.TYPICAL}", "+case=phase_step", "+cycles=400"])
     assert code == 0, text
