@@ -370,6 +370,21 @@ Control logic
   fired every cycle, because the fall is taken 1 ps late, and stretched the period to 10.001 ns. It now
   acts only when the next edge is already past.
 
+- The discriminator flops were cleared by the inverted reference, the edge that reads them. Behind a
+  0.5 ns clock tree, a round trip through the macro shorter than the tree reached the capture flops
+  first, and after a 1 ns phase step in lock the SSPD stayed on and ``locked`` stayed high at round
+  trips of 0 and 0.25 ns (logic bench, case clear_round_trip, model, typical, 2026-12-24). Each clear
+  now rises from a flop toggled on that falling edge, so no capture can read its own clear.
+- Releasing the clears from a flop on the rising edge put the release behind the clock tree. A dn_out
+  pulse that begins before the reference rises ends when pfd_reference rises, 0.51 to 0.86 ns later
+  (replica delay, model bench, fast to slow), and at round trips of 0.5 ns and more the flops missed it
+  and the late step went unreported (same case, a variant that was not kept). The clears fall with the
+  reference through one gate, which cannot glitch because both of its inputs move the same way at each
+  edge. The flow must keep that gate's reference input off the balanced clock tree.
+- An RTL bench cannot show the race, because the combinational clear and the capture flops share one
+  net, so a delayed clock delays the clear too. The case runs a flat Yosys netlist of pll_control in
+  which each flop's clock passes a 0.5 ns delay and every gate sees the reference port at once.
+
 Real-number models
 ------------------
 
@@ -381,6 +396,118 @@ Real-number models
 - In Icarus 13 ``$realtime`` is wrong inside a package and ``$isunknown`` of a concatenation always
   returns 1; ``parameter`` is a keyword, string ``getc`` and package-scoped task calls are not supported,
   and a string ``case`` statement miscompiles. The models avoid each.
+
+- The model bench runs the settling run's start with every sign (one VCO period late and early, each
+  500 ppm fast and slow) through the real-number loop from preset codes with the hand-over module alone,
+  and prints the frequency error at the hand-over, its time and the time each start last fails the lock
+  meter. Every start meets the meter within 3.40 µs at every corner, and the worst is the +500 ppm park
+  at typical, last failing at 3.25 µs (model bench, model, 2026-12-25; the table below).
+- The phase-step case first read the start one period early a whole reference period wrong. A dn pulse
+  left from the divided edge before the aligned pair took the aligned reference edge, so the helper
+  pumped up through most of each period. The case now clears the PFD 1 ns before the earlier edge of
+  the pair, and a start whose first helper pulse goes against it fails.
+- A helper parked at its dead-zone edge hands over with only 19 to 35 ppm in the model, where the plan
+  expected 190 ppm or more.
+- The transistor helper moves 3.9 to 7.3 fC at the activity threshold, where the model's I·Δt moves
+  0.55 to 0.99 fC (discriminator bench, schematic, 2026-12-24). With that measured charge in a scratch
+  copy of the discriminator model, the parks hand over 0.66 to 1.81 µs sooner, so the helper pump's
+  excess charge (F6) shortens the creep and does not lengthen it. The slowest start is then the one
+  that the helper speeds up (2.35 to 3.02 µs). The model bench does not measure that charge yet, so the
+  models keep I·Δt.
+
+  .. list-table:: Settling starts in the real-number model (model bench, 2026-12-25)
+     :header-rows: 1
+
+     * - corner
+       - start
+       - hand-over, µs
+       - error at hand-over, ppm
+       - last fails the meter, µs
+     * - typical
+       - late, +500 ppm
+       - 0.405
+       - +616
+       - 3.06
+     * - typical
+       - late, −500 ppm
+       - 1.645
+       - +24
+       - 2.90
+     * - typical
+       - early, +500 ppm (park)
+       - 1.975
+       - −19
+       - 3.25
+     * - typical
+       - early, −500 ppm
+       - 0.385
+       - −588
+       - 3.01
+     * - slow
+       - late, +500 ppm
+       - 0.355
+       - +618
+       - 2.87
+     * - slow
+       - late, −500 ppm
+       - 1.915
+       - +25
+       - 2.45
+     * - slow
+       - early, +500 ppm (park)
+       - 2.295
+       - −22
+       - 2.83
+     * - slow
+       - early, −500 ppm
+       - 0.335
+       - −592
+       - 2.81
+     * - fast
+       - late, +500 ppm
+       - 0.395
+       - +648
+       - 2.35
+     * - fast
+       - late, −500 ppm
+       - 1.185
+       - +35
+       - 2.11
+     * - fast
+       - early, +500 ppm (park)
+       - 1.365
+       - −26
+       - 2.48
+     * - fast
+       - early, −500 ppm
+       - 0.375
+       - −619
+       - 2.38
+
+- The plan's settling table was made at the unity-gain frequency. From the model bench's own −3 dB
+  figures it reads as follows, the loop run from the linear loop (20 ps release, 10 ppm preset, the
+  SSPD enabled at cycle 17, the worst of both signs of each) and the settling run from the worst of the
+  four starts above (model bench, model, 2026-12-25, with the blocks of 2026-12-24).
+
+  .. list-table:: Time to the lock meter against the −3 dB bandwidth
+     :header-rows: 1
+
+     * - corner
+       - −3 dB bandwidth, MHz
+       - loop run, last fails the meter, µs of 0.70
+       - settling run, last fails the meter, µs of 3.40
+     * - typical
+       - 3.29
+       - 0.67
+       - 3.25
+     * - slow
+       - 4.73
+       - 0.59
+       - 2.87
+     * - fast
+       - 4.56
+       - 0.60
+       - 2.48
 
 CI time
 -------
