@@ -59,6 +59,13 @@ blocks: all
 settling-step: all
 	signoff sim bench/blocks.toml settling_step --corner $(CORNER) --out build/settling_step/$(CORNER)
 
+# VCO START
+# vco_core's start with its loads and a stiff vctrl at one corner, outside the CI and `make test`: the
+# drift against the frequency at 400 ns and the mean current into vctrl.
+.PHONY: vco-start
+vco-start: all
+	signoff sim bench/blocks.toml vco_start --corner $(CORNER) --out build/vco_start/$(CORNER)
+
 # CROSSINGS
 # Each block's shortest bench once at the crossed corners of bench/crossings.toml, outside the CI
 # and `make test`. Two runs go at a time.

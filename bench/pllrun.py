@@ -584,16 +584,26 @@ def bench_controls(corner, band, loaded, stop):
     ]
 
 
-def oscillator_run(corner, band, vctrl, name, stop, presets, more=(), probes=("v(tank_p)", "v(tank_n)")):
-    """The tank with its real loads at a band and a held vctrl, and any more top-level instances."""
+STIFF_AMMETER = "vctrl_ammeter"           # a 0 V source in the stiff vctrl feed, an ammeter only
+
+
+def oscillator_run(corner, band, vctrl, name, stop, presets, more=(), probes=("v(tank_p)", "v(tank_n)"),
+                   stiff=False):
+    """The tank with its real loads at a band and a held vctrl, and any more top-level instances.
+
+    With stiff, vctrl is driven by its source directly through STIFF_AMMETER, a 0 V source that reads the
+    current into vctrl as i(vctrl_ammeter).
+    """
     blocks = oscillator_with_loads(more)
 
     # Bias outputs that no block here takes go into diodes, as their blocks would take them.
     loaded = [net for net in ("ibias_sspd", "ibias_div", "ibias_c2c", "ibias_ref", "ibias_fll")
               if sum(net in line.split() for line in blocks) == 1]
-    # vctrl is set through 1 MOhm, so the loop filter alone carries the varactors' ripple, as in the loop.
+    # vctrl is set through 1 MOhm, so the loop filter alone carries the varactors' ripple, as in the loop,
+    # or held stiff for a start test.
+    feed = f"{STIFF_AMMETER} vctrl_source vctrl 0" if stiff else "rctrl vctrl_source vctrl 1meg"
     body = [*bench_controls(corner, band, loaded, stop), f"vctrl_source vctrl_source 0 {vctrl:.6f}",
-            "rctrl vctrl_source vctrl 1meg", *blocks]
+            feed, *blocks]
     data = f"{name}.txt"
     control = transient(stop, data, probes)
     initial = [(f"v({node})", value) for node, value in KICK if node.startswith("xvco.") or "xdiv" in more]

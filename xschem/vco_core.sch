@@ -139,23 +139,24 @@ N 3100 1530 3100 1570 {lab=vdd}
 C {lab_pin.sym} 3100 1570 3 0 {name=l50 lab=vdd}
 T {filters feed noise} 3150 1550 0 0 0.2 0.2 {}
 T {VARACTOR} 0 1880 0 0 0.5 0.5 {}
-C {sg13g2_pr/rppd.sym} 100 2060 0 0 {name=R1 w=0.5u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 2060 0 0 {name=R1 w=4u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 100 2030 100 1990 {lab=vdd}
 C {lab_pin.sym} 100 1990 1 0 {name=l51 lab=vdd}
 N 100 2090 100 2130 {lab=var_high}
 C {lab_pin.sym} 100 2130 3 0 {name=l52 lab=var_high}
-T {vdd x 0.93} 150 2110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 2060 0 0 {name=R2 w=0.5u l=94u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {vdd x 0.93, 0.32 kohm at var_high, so the var_b gates' kick leaves it in 1 ns} 150 2110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 2060 0 0 {name=R2 w=4u l=30.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 700 2030 700 1990 {lab=var_high}
 C {lab_pin.sym} 700 1990 1 0 {name=l53 lab=var_high}
 N 700 2090 700 2130 {lab=var_low}
 C {lab_pin.sym} 700 2130 3 0 {name=l54 lab=var_low}
-C {sg13g2_pr/rppd.sym} 1300 2060 0 0 {name=R3 w=0.5u l=130u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {5 kohm in all, 240 uA} 750 2110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 2060 0 0 {name=R3 w=4u l=41.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1300 2030 1300 1990 {lab=var_low}
 C {lab_pin.sym} 1300 1990 1 0 {name=l55 lab=var_low}
 N 1300 2090 1300 2130 {lab=vss}
 C {lab_pin.sym} 1300 2130 3 0 {name=l56 lab=vss}
-T {vdd x 0.54, offset spreads K_VCO} 1350 2110 0 0 0.2 0.2 {}
+T {vdd x 0.54, offset spreads K_VCO, 1.2 kohm at var_low} 1350 2110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 2060 0 0 {name=C4 w=20u l=20u model=cap_cmim spiceprefix=X m=1}
 N 1900 2030 1900 1990 {lab=var_high}
 C {lab_pin.sym} 1900 1990 1 0 {name=l57 lab=var_high}
@@ -173,12 +174,12 @@ C {lab_pin.sym} 100 2370 1 0 {name=l61 lab=tank_p}
 N 100 2470 100 2510 {lab=var_a_p}
 C {lab_pin.sym} 100 2510 3 0 {name=l62 lab=var_a_p}
 T {1 pF, 5x the varactor} 150 2490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 2440 0 0 {name=R4 w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 2440 0 0 {name=R4 w=0.5u l=7.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 700 2410 700 2370 {lab=var_low}
 C {lab_pin.sym} 700 2370 1 0 {name=l63 lab=var_low}
 N 700 2470 700 2510 {lab=var_a_p}
 C {lab_pin.sym} 700 2510 3 0 {name=l64 lab=var_a_p}
-T {31 kohm, settles in 40 ns} 750 2490 0 0 0.2 0.2 {}
+T {4 kohm: settles in 5 ns, costs 5 % of the swing} 750 2490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1300 2440 0 0 {name=M6 w=60u l=0.3u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
 N 1320 2410 1320 2370 {lab=vctrl}
 C {lab_pin.sym} 1320 2370 1 0 {name=l65 lab=vctrl}
@@ -194,7 +195,7 @@ N 1900 2410 1900 2370 {lab=tank_n}
 C {lab_pin.sym} 1900 2370 1 0 {name=l69 lab=tank_n}
 N 1900 2470 1900 2510 {lab=var_a_n}
 C {lab_pin.sym} 1900 2510 3 0 {name=l70 lab=var_a_n}
-C {sg13g2_pr/rppd.sym} 2500 2440 0 0 {name=R5 w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2500 2440 0 0 {name=R5 w=0.5u l=7.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 2500 2410 2500 2370 {lab=var_low}
 C {lab_pin.sym} 2500 2370 1 0 {name=l71 lab=var_low}
 N 2500 2470 2500 2510 {lab=var_a_n}
@@ -213,7 +214,7 @@ N 100 2790 100 2750 {lab=tank_p}
 C {lab_pin.sym} 100 2750 1 0 {name=l77 lab=tank_p}
 N 100 2850 100 2890 {lab=var_b_p}
 C {lab_pin.sym} 100 2890 3 0 {name=l78 lab=var_b_p}
-C {sg13g2_pr/rppd.sym} 700 2820 0 0 {name=R6 w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 2820 0 0 {name=R6 w=0.5u l=7.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 700 2790 700 2750 {lab=var_high}
 C {lab_pin.sym} 700 2750 1 0 {name=l79 lab=var_high}
 N 700 2850 700 2890 {lab=var_b_p}
@@ -232,7 +233,7 @@ N 1900 2790 1900 2750 {lab=tank_n}
 C {lab_pin.sym} 1900 2750 1 0 {name=l85 lab=tank_n}
 N 1900 2850 1900 2890 {lab=var_b_n}
 C {lab_pin.sym} 1900 2890 3 0 {name=l86 lab=var_b_n}
-C {sg13g2_pr/rppd.sym} 2500 2820 0 0 {name=R7 w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2500 2820 0 0 {name=R7 w=0.5u l=7.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 2500 2790 2500 2750 {lab=var_high}
 C {lab_pin.sym} 2500 2750 1 0 {name=l87 lab=var_high}
 N 2500 2850 2500 2890 {lab=var_b_n}
@@ -535,12 +536,12 @@ C {lab_pin.sym} 4920 4970 3 0 {name=l209 lab=bias3}
 N 4920 4900 5040 4900 {lab=vdd}
 C {lab_pin.sym} 5040 4900 0 1 {name=l210 lab=vdd}
 T {FIXED AND WIRE LOADS} 0 5280 0 0 0.5 0.5 {}
-C {sg13g2_pr/cap_cmim.sym} 100 5460 0 0 {name=C19 w=22.26u l=22.26u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 100 5460 0 0 {name=C19 w=22.33u l=22.33u model=cap_cmim spiceprefix=X m=1}
 N 100 5430 100 5390 {lab=tank_p}
 C {lab_pin.sym} 100 5390 1 0 {name=l211 lab=tank_p}
 N 100 5490 100 5530 {lab=tank_n}
 C {lab_pin.sym} 100 5530 3 0 {name=l212 lab=tank_n}
-T {fixed part of the 1.24 pF} 150 5510 0 0 0.2 0.2 {}
+T {fixed part of the 1.24 pF, 4 fF more for the 0.18 % that the 4 kohm gate bias adds} 150 5510 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 700 5460 0 0 {name=C20 C=6f model=cparasitic spiceprefix=X}
 N 700 5430 700 5390 {lab=tank_p}
 C {lab_pin.sym} 700 5390 1 0 {name=l213 lab=tank_p}
@@ -567,7 +568,7 @@ N 3100 5430 3100 5390 {lab=vctrl}
 C {lab_pin.sym} 3100 5390 1 0 {name=l221 lab=vctrl}
 N 3100 5490 3100 5530 {lab=vss}
 C {lab_pin.sym} 3100 5530 3 0 {name=l222 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3100 2060 0 0 {name=C25 w=36.5u l=36.5u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 3100 2060 0 0 {name=C25 w=34u l=34u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 3100 2030 0 0 {name=l223 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 3100 2090 0 0 {name=l224 sig_type=std_logic lab=vss}
-T {2 pF returns the varactors' 6.4 GHz current here, and is the loop's C2} 3170 1990 0 0 0.2 0.2 {}
+T {1.74 pF returns the varactors' 6.4 GHz current here and keeps the loop's C2 within 2.5 pF at slow} 3170 1990 0 0 0.2 0.2 {}
