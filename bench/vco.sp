@@ -26,8 +26,8 @@ vlogic vlogic 0 {vdd}
 
 * CONTROLS
 * Band bits are static levels through 2 kohm, set by the control code below. vctrl comes through
-* 200 ohm, so that its level settles within a nanosecond, while the core's own decoupling and the
-* filter's C2 carry the varactors' ripple as in the loop.
+* 200 ohm, so that its level settles within a nanosecond, while the core's own C2 carries the
+* varactors' ripple as in the loop.
 vctrl_source vctrl_drive 0 {vdd/2}
 rctrl vctrl_drive vctrl 200
 vband3 band3_drive 0 0
@@ -60,11 +60,15 @@ xdiv vdd_div 0 sbr_p sbr_n div_i_p div_i_n div_q_p div_q_n ibias_div cml_divider
 xbias vdd_bias 0 bias_enable vmid vcm ibias_vco ibias_sb ibias_sbr ibias_sspd ibias_div ibias_c2c
 + ibias_ref ibias_fll ibias_out bias
 
+* LOOP FILTER
+* C2 sits inside vco_core, so the filter adds only R and C1 behind it, as in the loop.
+rprecharge precharge 0 2k
+xlf vdd 0 vctrl vmid precharge loop_filter
+
 * LOADS OF THE BLOCKS LEFT OUT
-* The loop filter's C2, the PHY, the converter's input pair on the divider (about 8 fF a side) and
-* the bias lines of blocks not placed. The converter is left out because its CMOS edges cost more
-* time than the rest of the deck, and it loads only the divider.
-xfilter vctrl 0 cap_cmim w=31.6u l=31.6u m=1
+* The PHY, the converter's input pair on the divider (about 8 fF a side) and the bias lines of blocks
+* not placed. The converter is left out because its CMOS edges cost more time than the rest of the
+* deck, and it loads only the divider.
 xphy_p clk_out_p 0 cap_cmim w=11.55u l=11.55u m=1
 xphy_n clk_out_n 0 cap_cmim w=11.55u l=11.55u m=1
 xc2c_p div_i_p 0 cparasitic c=8f
