@@ -1,7 +1,7 @@
 PFD alignment: the SSPD's zero against the sampling edge, and the PFD error when the sampler sits on it
 
 .param fvco=3.2e9 amplitude=0.46 tank_ohm=60
-.param sweep_first=80p sweep_step=5p lead=0
+.param sweep_first=130p sweep_step=5p lead=0
 .csparam vdd_value={vdd}
 .csparam start_time=200n
 .csparam first_offset={sweep_first}
@@ -10,7 +10,9 @@ PFD alignment: the SSPD's zero against the sampling edge, and the PFD error when
 * TANK STAND-IN
 * The tank's amplitude at typical, a little under 3.2 GHz so that its crossing slides later against
 * the sampling edge by sweep_step a reference cycle. A first short run sets lead, so that the sampling
-* instant nearest start_time comes sweep_first after a rising crossing.
+* instant nearest start_time comes sweep_first after a rising crossing. The sampler buffer's delay (about
+* 95 ps) comes off sweep_first, so the sweep starts with its output about 35 ps before the instant and
+* passes the zero, which lies 10 to 25 ps before it.
 .func slide() {sweep_step/10n}
 btankp tank_p 0 v = vdd + amplitude*sin(2*pi*fvco*(1 - slide())*(time - lead))
 btankn tank_n 0 v = vdd - amplitude*sin(2*pi*fvco*(1 - slide())*(time - lead))

@@ -3,7 +3,7 @@ SSPD main path: sampler_buffer, sspd and loop_filter swept over the tank phase a
 .param fvco=3.2e9 tref=10n edge=40p tank_ohm=100 ibias=50u
 .param tfirst=5n settle=18 per_level=12 fine=9
 .param fine_step=9p coarse_step=9p
-.param centre=62p
+.param centre=92p
 .param amplitude=0.5 amplitude_small=0.265 amplitude_large=0.70
 .param vlow=0.3 vhigh={vdd - 0.3}
 .param level0={tfirst + settle*tref - 4n} span={per_level*tref} tstop={tfirst + (settle + 6*per_level)*tref - 1n}

@@ -275,7 +275,7 @@ PRESET_CYCLES = 10
 PRESET_INSTANCES = ("xsb", "xbias")
 PRESET_NETS = ("vmid", "vcm", "ibias_sb")
 SWEEP_EDGE = 24e-9                      # the tank runs this long before the first sample, because the
-                                        # sampler's track nodes are AC-coupled with a 10 ns time constant
+                                        # sampler's track nodes are AC-coupled
 # Coarse steps about the guess, far ends first, ending on the guess for the fine sweep to go on from.
 COARSE = np.array([-4, -3, 3, -1, 1, -2, 2, 0]) * VCO_PERIOD / 8
 FINE = np.array([-12e-12, -4e-12, 4e-12, 12e-12])
@@ -299,7 +299,7 @@ class Sspd:
     gm: float                   # S, pump current during the pulse per volt held
     pump_ratio: float           # effective pump on time over the reference period
     pump_delay: float           # s from the sampling instant to the start of the effective pulse
-    swing: float                # V, the held voltage's limit in a tanh of the sine
+    swing: float                # V, where the held voltage's ramp through the zero clips
     range_early: float          # s of tank phase from the zero back to the unstable point
     range_late: float           # s of tank phase from the zero on to the unstable point
     buffer_delay: float         # s, tank crossing to sampler buffer crossing, away from the sampling edge
@@ -323,6 +323,19 @@ def preset_nets(state):
     """The nets of an oscillator pre-roll's state that the SSPD deck holds under the same names."""
     return {name: value for name, value in state.items()
             if name in PRESET_NETS or name.split(".")[0] in PRESET_INSTANCES}
+
+
+def continued_edges(resume, first_edge):
+    """Reference edges from resume, the pre-roll's next edge in a sweep's own time, up to the sweep's first.
+
+    The sampler buffer's tail comes from a switched-capacitor reference on the sampling clock. A clock
+    stopped for two cycles took a quarter of the buffer's swing away, and it came back over about 150 ns,
+    through both sweeps, so the reference runs on from the pre-roll without a gap.
+    """
+    count = (first_edge - resume) / REFERENCE_PERIOD
+    if count < 0 or abs(count - round(count)) > 1e-6:
+        raise RunError(f"a sweep's first edge at {first_edge:.4e} s is off the pre-roll's reference from {resume:.4e} s")
+    return [resume + k * REFERENCE_PERIOD for k in range(round(count))]
 
 
 def reference_pwl(vdd, edges, stop):
@@ -396,12 +409,14 @@ def rising_zero(errors, charges):
     return [float(x[i] - y[i] * (x[i + 1] - x[i]) / (y[i + 1] - y[i])) for i in (rises[0], falls[0])]
 
 
-def tanh_swing(peak, highest):
-    """Swing s with s tanh(peak / s) equal to the highest held voltage, peak being slope / omega."""
-    from scipy import optimize
-    if not 0 < highest < peak:
-        raise RunError(f"the held voltage peaks at {highest:.3g} V, beyond slope / omega = {peak:.3g} V")
-    return float(optimize.brentq(lambda s: s * np.tanh(peak / s) - highest, highest * (1 + 1e-9), highest * 1e4))
+def ramp_limit(slope, highest):
+    """Where the held voltage's ramp through the zero clips: the highest held voltage. The ramp turns back
+    a quarter of a VCO period from the zero, so it cannot reach past slope times that."""
+    reach = slope * VCO_PERIOD / 4
+    if not 0 < highest <= reach:
+        raise RunError(f"the held voltage peaks at {highest:.3g} V, beyond the {reach:.3g} V that a ramp of the "
+                       "slope at the zero reaches in a quarter of a VCO period")
+    return float(highest)
 
 
 def pump_timing(records, charge_per_volt, gm):
@@ -453,14 +468,14 @@ def sspd(corner, amplitude, vlock, guess=-30e-12, preset=None):
     names, state = state_nets(run.folder / "sspd_preroll.txt", SSPD_INSTANCES, SSPD_NETS)
 
     # SWEEPS
-    def sweep(name, first_edge, errors, start, shift):
+    def sweep(name, first_edge, errors, start, shift, lead=()):
         edges = [first_edge + k * REFERENCE_PERIOD for k in range(len(errors))]
         stop = np.ceil((edges[-1] + 0.95 * REFERENCE_PERIOD) / SWEEP_STEP) * SWEEP_STEP
         instants = [edge + REFERENCE_EDGE / 2 + expected_delay for edge in edges]
         offset, final = offset_pwl(instants, errors, start, shift)
         parameters = {"amplitude": amplitude, "shift": shift, "vlock": vlock, "stop": stop, "start": 0.0, "preroll": 0,
                       "step": SWEEP_STEP}
-        lines = [reference_pwl(vdd, edges, stop), offset, *initial_conditions(state), *state_control(names)]
+        lines = [reference_pwl(vdd, [*lead, *edges], stop), offset, *initial_conditions(state), *state_control(names)]
         run = simulate(corner, "sspd", parameters, lines, tag=name)
         waves = run.folder / f"{name}_waves.txt"
         if not (run.folder / "sspd_waves.txt").is_file():
@@ -471,12 +486,14 @@ def sspd(corner, amplitude, vlock, guess=-30e-12, preset=None):
         missing = [net for net in names if net not in run.state]
         if missing:
             raise RunError(f"{name} echoed no final value of {', '.join(missing[:5])}")
-        return sspd_cycles(columns, vdd), columns, run, stop, final
+        records = [record for record in sspd_cycles(columns, vdd) if record["instant"] > edges[0]]
+        return records, columns, run, stop, final
 
     coarse_errors = [guess + offset for offset in COARSE]
     first = SWEEP_EDGE
     start = first + REFERENCE_EDGE / 2 + expected_delay + coarse_errors[0]
-    coarse, columns, run, stop, final = sweep("sspd_coarse", first, coarse_errors, start, 0.0)
+    lead = continued_edges(edges[-1] + REFERENCE_PERIOD - stop, first)
+    coarse, columns, run, stop, final = sweep("sspd_coarse", first, coarse_errors, start, 0.0, lead)
     cpu += run.cpu
     stable, _ = rising_zero([r["tank_error"] for r in coarse], [r["charge"] for r in coarse])
     state = run.state
@@ -527,7 +544,6 @@ def sspd(corner, amplitude, vlock, guess=-30e-12, preset=None):
                        "a late crossing must hold a negative voltage that pumps charge into vctrl")
     width, begin = pump_timing(coarse, per_volt, gm)
     late = (unstable - zero) % VCO_PERIOD
-    peak = -slope * VCO_PERIOD / (2 * np.pi)
 
     # REFERENCE EDGES
     time = columns["time"]
@@ -536,7 +552,7 @@ def sspd(corner, amplitude, vlock, guess=-30e-12, preset=None):
     replica = wrdata.crossings(time, columns["v(pfd_reference)"], vdd / 2, rising=True)
     return Sspd(
         zero=float(zero), zero_buffer=zero_buffer, slope=-slope, gm=-gm, pump_ratio=width / REFERENCE_PERIOD,
-        pump_delay=begin, swing=tanh_swing(peak, max(abs(r["held"]) for r in coarse)),
+        pump_delay=begin, swing=ramp_limit(-slope, max(abs(r["held"]) for r in coarse)),
         range_early=float(VCO_PERIOD - late), range_late=float(late),
         buffer_delay=float(np.nanmedian([r["buffer_delay"] for r in records])),
         sample_delay=float(np.mean(nearest(falls, reference + 0.1e-9) - reference)),

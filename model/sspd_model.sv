@@ -24,8 +24,6 @@ module sspd_model
         return $realtime * 1e-12;
     endfunction
 
-    localparam real PI = 3.14159265358979;
-
     real vdd;
     real slope;
     real swing;
@@ -57,12 +55,22 @@ module sspd_model
     end
 
     // HELD VOLTAGE
-    // The buffered tank is a limited sine whose slope at the crossing is sspd_slope. The sample is
-    // taken against the nearest rising crossing, so the characteristic repeats every VCO period, and
-    // it is zero where the crossing lies sspd_offset after the instant.
+    // The sampler buffer slews a fixed current into its load, so the held voltage is a ramp of
+    // sspd_slope through the zero that clips at sspd_swing and turns back a quarter of a VCO period
+    // away. The sample is taken against the nearest rising crossing, so the characteristic repeats
+    // every VCO period, and it is zero where the crossing lies sspd_offset after the instant.
     function automatic real sampled(real error, real period_frequency);
-        real peak = slope / (2.0 * PI * period_frequency);
-        return -swing * $tanh(peak * $sin(2.0 * PI * period_frequency * (error - offset)) / swing);
+        real period;
+        real away;
+        real ramp;
+        period = 1.0 / period_frequency;
+        away = error - offset - period * $floor((error - offset) * period_frequency + 0.5);
+        if (away > period / 4.0) ramp = slope * (period / 2.0 - away);
+        else if (away < -period / 4.0) ramp = slope * (-period / 2.0 - away);
+        else ramp = slope * away;
+        if (ramp > swing) ramp = swing;
+        if (ramp < -swing) ramp = -swing;
+        return -ramp;
     endfunction
 
     always @(negedge sample_clock) begin

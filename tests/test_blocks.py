@@ -154,15 +154,15 @@ def test_a_sweep_that_never_changes_sign_fails():
         blocks.rising_zero(np.arange(8) * 30e-12, np.ones(8))
 
 
-def test_the_tanh_swing_is_recovered():
-    peak, swing = 0.5, 0.3
-    highest = swing * np.tanh(peak / swing)
-    assert blocks.tanh_swing(peak, highest) == pytest.approx(swing, rel=1e-6)
+def test_the_ramp_clips_at_the_highest_held_voltage():
+    assert blocks.ramp_limit(8e9, 0.43) == pytest.approx(0.43)
+    assert blocks.ramp_limit(8e9, 0.62) == pytest.approx(0.62)
 
 
-def test_a_held_voltage_above_its_sine_fails():
+@pytest.mark.parametrize("slope, highest", [(8e9, 0.64), (4e9, 0.43), (8e9, 0.0), (-8e9, 0.43)])
+def test_a_held_voltage_beyond_the_ramp_fails(slope, highest):
     with pytest.raises(RunError):
-        blocks.tanh_swing(0.3, 0.35)
+        blocks.ramp_limit(slope, highest)
 
 
 def pump_record(held, start=0.4e-9, width=5e-9, kick=3e-6):
@@ -291,6 +291,50 @@ def test_without_a_preset_the_preroll_runs_in_full(tmp_path, monkeypatch):
 def test_a_preset_without_the_sampler_buffer_fails(tmp_path, monkeypatch, preset):
     with pytest.raises(RunError):
         first_preroll(tmp_path, monkeypatch, preset)
+
+
+def test_the_sweep_reference_goes_on_from_the_preroll():
+    assert blocks.continued_edges(4e-9, 24e-9) == pytest.approx([4e-9, 14e-9], abs=1e-15)
+    assert blocks.continued_edges(0.5e-9, 0.5e-9) == []
+
+
+@pytest.mark.parametrize("first", [25e-9, 2e-9])
+def test_a_sweep_off_the_preroll_reference_fails(first):
+    with pytest.raises(RunError):
+        blocks.continued_edges(4e-9, first)
+
+
+def reference_rise_times(lines):
+    line = next(line for line in lines if line.startswith("vref "))
+    values = np.array([float(word) for word in line[line.index("(") + 1:-1].split()])
+    times, levels = values[0::2], values[1::2]
+    return times[:-1][np.diff(levels) > 0]
+
+
+def test_the_coarse_sweep_keeps_the_reference_running(tmp_path, monkeypatch):
+    seen = {}
+
+    def simulate(corner, name, parameters=None, lines=(), coil=False, tag=None):
+        if tag == "sspd_preroll":
+            time = np.arange(0, 98.05e-9, 0.1e-9)
+            reference = np.where((time > 92e-9) & (time < 97e-9), VDD, 0.0)
+            clock = np.where((time > 92.3e-9) & (time < 97e-9), 0.0, VDD)
+            nets = [net for net in blocks.SSPD_NETS if net != "sample_clock"] + ["xsb.sc_node"]
+            rows = "".join(f" {a:.6e} {b:.4f} {c:.4f}" + " 0.5" * len(nets) + "\n"
+                           for a, b, c in zip(time, reference, clock))
+            (tmp_path / "sspd_preroll.txt").write_text(" ".join(["", "time", "ref_in", "sample_clock", *nets]) + "\n" + rows)
+            return blocks.Run({}, 1.0, tmp_path, {})
+        seen.update(tag=tag, lines=list(lines))
+        raise Stop
+
+    monkeypatch.setattr(blocks, "simulate", simulate)
+    corner = blocks.pllrun.Corner("typ", VDD, tmp_path / "h", tmp_path / "n", tmp_path)
+    with pytest.raises(Stop):
+        blocks.sspd(corner, 0.43, 0.69, preset=OSCILLATOR_PREROLL)
+    assert seen["tag"] == "sspd_coarse"
+    rises = reference_rise_times(seen["lines"])
+    assert rises[:3] == pytest.approx([4e-9, 14e-9, blocks.SWEEP_EDGE], abs=1e-15)
+    assert np.diff(rises) == pytest.approx(REFERENCE, abs=1e-15)
 
 
 # OSCILLATOR

@@ -97,6 +97,18 @@ def test_phase_step_settles_at_the_sspd_zero(bench):
     assert samples(text)[-1] == pytest.approx(offset, abs=1e-12)
 
 
+@pytest.mark.parametrize("error", [120e-12, -120e-12])
+def test_a_large_step_settles_at_the_sspd_zero_without_a_slip(bench, error):
+    text, code = logic_bench.run(bench, [f"+parameters={logic_bench.TYPICAL}", "+case=phase_step",
+                                         f"+phase_error={error}", "+cycles=400"])
+    assert code == 0, text
+    offset = float(re.search(r"(?m)^sspd_offset (\S+)$", logic_bench.TYPICAL.read_text()).group(1))
+    found = samples(text)
+    assert found[0] == pytest.approx(error, abs=0.05e-12)
+    assert np.max(np.abs(np.diff(found))) < 100e-12, "the loop slipped a cycle on its way to the zero"
+    assert found[-1] == pytest.approx(offset, abs=1e-12)
+
+
 def parameter_run(bench, tmp_path, text, case="phase_step"):
     path = tmp_path / "broken.parameters"
     path.write_text(text)

@@ -53,14 +53,18 @@ C {lab_pin.sym} 180 520 0 0 {name=l20 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 220 550 0 1 {name=l21 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} 220 520 0 1 {name=l22 sig_type=std_logic lab=vss}
 T {as M1} 270 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 520 0 0 {name=RLP w=2e-6 l=3u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 620 490 0 0 {name=l23 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 550 0 0 {name=l24 sig_type=std_logic lab=out_p}
-T {400 Ohm sets the common mode, RC near 50 ps} 690 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 520 0 0 {name=RLN w=2e-6 l=3u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1040 490 0 0 {name=l25 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1040 550 0 0 {name=l26 sig_type=std_logic lab=out_n}
-T {as RLP} 1110 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 520 0 0 {name=MLP w=48u l=0.2u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 490 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 600 520 0 0 {name=l24 sig_type=std_logic lab=load_gate}
+C {lab_pin.sym} 640 550 0 1 {name=l207 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 640 520 0 1 {name=l208 sig_type=std_logic lab=vdd}
+T {current-source load, so the edge ramps at tail over load (0.7 mA at 0.67 V of gate)} 690 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 520 0 0 {name=MLN w=48u l=0.2u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 490 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 520 0 0 {name=l26 sig_type=std_logic lab=load_gate}
+C {lab_pin.sym} 1060 550 0 1 {name=l209 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 1060 520 0 1 {name=l210 sig_type=std_logic lab=vdd}
+T {as MLP} 1110 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 520 0 0 {name=MTD w=4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 490 0 1 {name=l27 sig_type=std_logic lab=tail_gate}
 C {lab_pin.sym} 1440 520 0 0 {name=l28 sig_type=std_logic lab=tail_gate}
@@ -316,13 +320,13 @@ C {lab_pin.sym} 1440 2440 0 0 {name=l192 sig_type=std_logic lab=tail_gate}
 C {lab_pin.sym} 1480 2470 0 1 {name=l193 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 2440 0 1 {name=l194 sig_type=std_logic lab=vss}
 T {22 units, 0.66 mA} 1530 2370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 2440 0 0 {name=M3 w=32u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 2440 0 0 {name=M3 w=64u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 2410 0 1 {name=l195 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 1860 2440 0 0 {name=l196 sig_type=std_logic lab=pre_p}
 C {lab_pin.sym} 1900 2470 0 1 {name=l197 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1900 2440 0 1 {name=l198 sig_type=std_logic lab=vss}
-T {steered fully before its output crosses} 1950 2370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 2440 0 0 {name=M4 w=32u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide, so the tail node sits above the mirror's triode (0.25 V at slow)} 1950 2370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 2440 0 0 {name=M4 w=64u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 2410 0 1 {name=l199 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 2280 2440 0 0 {name=l200 sig_type=std_logic lab=pre_n}
 C {lab_pin.sym} 2320 2470 0 1 {name=l201 sig_type=std_logic lab=tail}
@@ -336,3 +340,21 @@ C {sg13g2_pr/cap_cmim.sym} 3140 2440 0 0 {name=CLN w=5u l=5u model=cap_cmim spic
 C {lab_pin.sym} 3140 2410 0 0 {name=l205 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 3140 2470 0 0 {name=l206 sig_type=std_logic lab=vss}
 T {as CLP} 3210 2370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 2760 0 0 {name=RCP w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 2730 0 0 {name=l211 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 200 2790 0 0 {name=l212 sig_type=std_logic lab=load_gate}
+T {10 kOhm senses the common mode, 1.5 ns with the load keeps the ramp straight} 270 2690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 620 2760 0 0 {name=RCN w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 2730 0 0 {name=l213 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 620 2790 0 0 {name=l214 sig_type=std_logic lab=load_gate}
+T {as RCP} 690 2690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2760 0 0 {name=MLS w=4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2730 0 1 {name=l215 sig_type=std_logic lab=load_gate}
+C {lab_pin.sym} 1020 2760 0 0 {name=l216 sig_type=std_logic lab=tail_gate}
+C {lab_pin.sym} 1060 2790 0 1 {name=l217 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 2760 0 1 {name=l218 sig_type=std_logic lab=vss}
+T {one tail unit, 30 uA lifts the outputs 0.15 V above load_gate} 1110 2690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1460 2760 0 0 {name=Cw_load_gate C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1460 2730 0 0 {name=l219 sig_type=std_logic lab=load_gate}
+C {lab_pin.sym} 1460 2790 0 0 {name=l220 sig_type=std_logic lab=vss}
+T {wire across both loads} 1530 2690 0 0 0.2 0.2 {}

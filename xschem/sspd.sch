@@ -17,10 +17,10 @@ C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=CCP w=11.5u l=11.5u model=cap_cmim 
 C {lab_pin.sym} 200 170 0 0 {name=l1 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 200 230 0 0 {name=l2 sig_type=std_logic lab=track_p}
 T {200 fF, keeps 0.75 of the buffer slope} 270 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 200 0 0 {name=RXP w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 200 0 0 {name=RXP w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 170 0 0 {name=l3 sig_type=std_logic lab=track_p}
 C {lab_pin.sym} 620 230 0 0 {name=l4 sig_type=std_logic lab=vcm}
-T {50 kOhm, corner near 12 MHz} 690 130 0 0 0.2 0.2 {}
+T {10 kOhm, 2.6 ns, so little of one sample is left at the next} 690 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=MSP w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 170 0 1 {name=l5 sig_type=std_logic lab=track_p}
 C {lab_pin.sym} 1020 200 0 0 {name=l6 sig_type=std_logic lab=sample_clock}
@@ -51,7 +51,7 @@ C {sg13g2_pr/cap_cmim.sym} 3140 200 0 0 {name=CCN w=11.5u l=11.5u model=cap_cmim
 C {lab_pin.sym} 3140 170 0 0 {name=l21 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 3140 230 0 0 {name=l22 sig_type=std_logic lab=track_n}
 T {as CCP} 3210 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 520 0 0 {name=RXN w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 520 0 0 {name=RXN w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 490 0 0 {name=l23 sig_type=std_logic lab=track_n}
 C {lab_pin.sym} 200 550 0 0 {name=l24 sig_type=std_logic lab=vcm}
 T {as RXP} 270 450 0 0 0.2 0.2 {}
