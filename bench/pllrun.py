@@ -129,6 +129,8 @@ def ngspice(deck, folder, name):
         process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     LEDGER.append((name, cpu))
+    if ACCOUNT.get() is not None:
+        ACCOUNT.get().append(cpu)
     print(f"run {folder / name}.sp: {cpu:.1f} s CPU", file=sys.stderr, flush=True)
     text = log.read_text(errors="replace")
     found = ERROR.search(text)
@@ -159,6 +161,20 @@ def in_background(call, niceness=BACKGROUND_NICENESS):
 def cpu_total():
     """CPU seconds of every ngspice run so far."""
     return sum(cpu for _, cpu in LEDGER)
+
+
+# A call's own runs, in parallel too, apart from the runs that other threads make meanwhile.
+ACCOUNT = contextvars.ContextVar("account", default=None)
+
+
+def accounted(call):
+    """call()'s result and the CPU seconds of every ngspice run that it started."""
+    runs = []
+    token = ACCOUNT.set(runs)
+    try:
+        return call(), sum(runs)
+    finally:
+        ACCOUNT.reset(token)
 
 
 def children_cpu():
@@ -462,100 +478,6 @@ def slow_nodes(corner, name="quiet"):
     return values
 
 
-# THE OSCILLATOR'S START-UP KICK
-# As the tank's swing builds up, the varactors' AC-coupled gates and their bias divider are pulled off
-# their operating points (var_b about 9 mV low at typical) and come back through their rppd bias
-# resistors with about 60 ns, so the oscillator falls by some 150 ppm through the pre-roll and the closed
-# run (150 ns open whole loop, typical, 2026-12-23). They do not come back to the operating point: the
-# swing itself moves where each node settles, by up to 4 mV at slow (var_a_p and var_a_n, kick runs of
-# the CI run on a clean clone of 2026-12-24). The kick adds to whatever a node starts from, and the tail
-# decays through the node's own RC to where the swing holds it, the same from any start, so an open
-# oscillator run at the loop's band and vctrl measures the kick's tail, and the loop's runs start each
-# node by the tail's height at time zero the other way, so that it starts where it settles.
-KICKED_NODES = ("xvco.var_a_p", "xvco.var_a_n", "xvco.var_b_p", "xvco.var_b_n", "xvco.var_high", "xvco.var_low")
-KICK_RUN = 80e-9
-KICK_WINDOWS = ((15e-9, 30e-9), (30e-9, 45e-9), (45e-9, 60e-9), (60e-9, 75e-9))  # s after the swing reaches 90 %
-LEAST_KICK = 0.3e-3                 # V, below which a node is left alone
-DECAY_SPREAD = 1.5                  # most ratio of the two decay rates that still reads as one RC
-
-
-def period_mean(time, values, crossings, start, stop):
-    """Mean of values over the whole oscillator periods between start and stop, so the tank's swing on
-    the node drops out."""
-    inside = crossings[(crossings >= start) & (crossings <= stop)]
-    if len(inside) < 2:
-        raise RunError(f"no whole oscillator period between {start:g} and {stop:g} s")
-    fine = np.linspace(inside[0], inside[-1], 40 * (len(inside) - 1) + 1)
-    return float(np.mean(np.interp(fine[:-1], time, values)))
-
-
-def kick_offset(offsets, centres):
-    """Height at time zero of a node's decaying tail, from its offsets in four equally spaced windows
-    centred at centres (s after time zero); starting the node that far the other way cancels it.
-
-    The offsets are F + B exp(-t / tau): the tail B decays through the node's own RC to F, where the swing
-    holds the node. Their steps are then B exp(-t / tau) times a constant, so the steps give tau and,
-    summed to the end, F, whatever F is; B is the first offset less F, taken back to time zero. A node
-    whose steps change sign, grow, or shrink at two rates that differ by more than DECAY_SPREAD is not on
-    one RC tail and is left alone, as is one whose tail is smaller than LEAST_KICK in the first window.
-    """
-    steps = np.diff(offsets)
-    if len(steps) != 3:
-        raise RunError(f"the kick's fit takes four windows, not {len(offsets)}")
-    if min(steps[0] * steps[1], steps[1] * steps[2]) <= 0:
-        return 0.0
-    if not abs(steps[0]) > abs(steps[1]) > abs(steps[2]):
-        return 0.0
-    early, late = np.log(steps[0] / steps[1]), np.log(steps[1] / steps[2])
-    if max(early, late) > DECAY_SPREAD * min(early, late):
-        return 0.0
-    ratio = (steps[2] / steps[0]) ** 0.5             # a window's decay
-    settled = offsets[-1] + steps[-1] * ratio / (1 - ratio)
-    first = offsets[0] - settled
-    if abs(first) < LEAST_KICK:
-        return 0.0
-    decay = (centres[1] - centres[0]) / np.log(1 / ratio)
-    return float(first * np.exp(centres[0] / decay))
-
-
-def tail_value(values):
-    """The value that means over equally spaced windows approach on one decaying tail, from the last
-    three: the last, plus the rest of a geometric tail where the steps keep their sign and shrink; else
-    the last."""
-    first, middle, last = values[-3:]
-    early, late = middle - first, last - middle
-    if early * late > 0 and abs(late) < abs(early):
-        ratio = late / early
-        return last + late * ratio / (1 - ratio)
-    return last
-
-
-def startup_presets(corner, band, vctrl, presets, name="kick"):
-    """Initial values of KICKED_NODES that cancel the start-up kick, keyed by their names in the top level,
-    and the frequency that the run's oscillator settles to once the kick's tail has decayed (Hz)."""
-    probes = ("v(tank_p)", "v(tank_n)", *(f"v({node})" for node in KICKED_NODES))
-    columns = oscillator_run(corner, band, vctrl, name, KICK_RUN, presets, probes=probes)
-    time, difference = columns["time"], columns["v(tank_p)"] - columns["v(tank_n)"]
-    crossings = lockmeter.crossings(time, difference, 0.0, rising=True)
-    if len(crossings) < 100:
-        raise RunError(f"the oscillator made {len(crossings)} periods in {KICK_RUN * 1e9:g} ns")
-    # The swing's envelope, period by period; the windows count from where it reaches 90 %.
-    peaks = np.array([np.max(np.abs(difference[(time >= a) & (time < b)])) for a, b in zip(crossings, crossings[1:])])
-    started = crossings[np.argmax(peaks >= 0.9 * peaks[-1])]
-    if started + KICK_WINDOWS[-1][1] > crossings[-1]:
-        raise RunError(f"the swing reaches 90 % at {started * 1e9:.1f} ns, too late for the kick's windows")
-    centres = [started + (start + stop) / 2 for start, stop in KICK_WINDOWS]
-    values = {}
-    for node in KICKED_NODES:
-        trace = columns[f"v({node})"]
-        operating = float(trace[0])
-        offsets = [period_mean(time, trace, crossings, started + start, started + stop) - operating
-                   for start, stop in KICK_WINDOWS]
-        values[node] = operating - kick_offset(offsets, centres)
-    settled = tail_value([frequency(crossings, started + start, started + stop) for start, stop in KICK_WINDOWS])
-    return values, settled
-
-
 # TUNING
 
 @dataclass
@@ -736,14 +658,21 @@ def tune(corner, log, presets):
 
 PREROLL = 50e-9                      # from the slow nodes: the oscillator starts and vctrl's ripple settles
 FILTER_NODE = "zero"                 # the loop filter's node between R and C1
+C1_PROBE = f"v(xpll.xlf.{FILTER_NODE})"
 OPEN_LOOP_PROBES = ("v(ref_in)", "v(xpll.sample_clock)", "v(xpll.pfd_reference)", "v(divided)",
-                    "v(xpll.sb_p)", "v(xpll.sb_n)", "v(vctrl)", f"v(xpll.xlf.{FILTER_NODE})")
+                    "v(xpll.sb_p)", "v(xpll.sb_n)", "v(vctrl)", C1_PROBE)
 FREQUENCY_TOLERANCE = 100e-6         # of the open loop against 3.2 GHz, below which no trim runs
 ACCEPTED_ERROR = 300e-6              # left after the trims
 
 
 def reference_edges(start, stop):
     return list(np.arange(start, stop, REFERENCE_PERIOD))
+
+
+def open_edges(preroll=PREROLL):
+    """An open run's reference edges through the pre-roll, and its end 3 ns after the last."""
+    edges = reference_edges(2e-9, preroll)
+    return edges, edges[-1] + 3e-9
 
 
 @dataclass
@@ -756,7 +685,6 @@ class Loop:
     top: tuple = (ROOT / "spice/pll_analog.spice",)
     kick: tuple = tuple(KICK)
     presets: dict = field(default_factory=dict)
-    open_gain: float = float("nan")     # Hz/V between the first open run and its twin, where one ran
 
     def initial(self):
         """Loop filter charged to vctrl, the slow nodes, and the push that starts the oscillator."""
@@ -774,8 +702,8 @@ class Loop:
 
     def open(self, name, preroll=PREROLL):
         """Both pumps off through the pre-roll: the times that alignment needs."""
-        edges = reference_edges(2e-9, preroll)
-        data = self.run(f"open loop, band {self.band}", name, edges, edges[-1] + 3e-9, OPEN_LOOP_PROBES)
+        edges, stop = open_edges(preroll)
+        data = self.run(f"open loop, band {self.band}", name, edges, stop, OPEN_LOOP_PROBES)
         return waveforms(data, OPEN_LOOP_PROBES), edges
 
     def closed(self, edges, later, stop, name, probes, sspd_on=None):
@@ -791,55 +719,39 @@ class Loop:
                         release=release, sspd_on=sspd_on)
 
     def settle_frequency(self, gain, log, shift=0.0, tolerance=FREQUENCY_TOLERANCE, accepted=ACCEPTED_ERROR,
-                         probe=None):
+                         correction=0.0):
         """One open-loop run over the pre-roll, and a trim of vctrl if the oscillator of the whole loop
-        would settle further than tolerance from 3.2 GHz; returns the last run, which alignment reads.
+        would run further than tolerance from 3.2 GHz; returns the last run, which alignment reads.
 
-        shift is the known difference between the whole loop's vctrl at 3.2 GHz and the tuning's, V.
-        A trim that leaves more than accepted is followed by one more, on the gain between the two
-        runs. The frequency error left, which the helper must then pull in, is kept in
-        self.frequency_error (Hz, fast positive). With probe (V), the first run has a twin at vctrl + probe
-        beside it, and the first trim goes by the gain between the two, which also takes every reading
-        on to C1 in place of the tuning's gain.
+        Each run's estimate is its frequency once vctrl reaches C1, taken there by gain (Hz/V), plus
+        correction, what that estimate misses of the closed run's free cycles (Hz). shift is the known
+        difference between the whole loop's vctrl at 3.2 GHz and the tuning's, V. A trim that leaves more
+        than accepted is followed by one more, on the gain between the two runs. The estimate without
+        correction is kept in self.estimate, and its error with it, which the helper must then pull in,
+        in self.frequency_error (Hz, fast positive).
         """
         self.vctrl += shift
         previous = None
         for attempt in range(3):
             self.aligned = f"open_{attempt}"
-            if attempt == 0 and probe:
-                twin = replace(self, vctrl=self.vctrl + probe)
-                (columns, edges), (twin_columns, _) = parallel(lambda: self.open(self.aligned),
-                                                               lambda: twin.open("open_probe"))
-                found, vctrl = open_frequency(twin_columns)
-                held = settled_control(twin_columns)
-                # The two runs' readings against the vctrl read with them give the loop's own gain, which
-                # then takes each reading on to where vctrl reaches C1.
-                first, first_vctrl = open_frequency(columns)
-                if vctrl != first_vctrl and (found - first) / (vctrl - first_vctrl) > 0:
-                    gain = (found - first) / (vctrl - first_vctrl)
-                    self.open_gain = gain
-                previous = (found + gain * (held - vctrl), held)
-                log(f"open loop probe: preset {twin.vctrl:.4f} V, {previous[0] / 1e9:.6f} GHz once vctrl reaches C1 "
-                    f"at {held:.4f} V (run open_probe)")
-            else:
-                columns, edges = self.open(self.aligned)
+            columns, edges = self.open(self.aligned)
             found, vctrl = open_frequency(columns)
             held = settled_control(columns)
-            settled = found + gain * (held - vctrl)
-            self.frequency_error = settled - TARGET_FREQUENCY
+            self.estimate = found + gain * (held - vctrl)
+            self.frequency_error = self.estimate + correction - TARGET_FREQUENCY
             log(f"open loop {attempt}: preset {self.vctrl:.4f} V, {found / 1e9:.6f} GHz at vctrl {vctrl:.4f} V, "
-                f"{settled / 1e9:.6f} GHz once vctrl reaches C1 at {held:.4f} V, "
-                f"{self.frequency_error / TARGET_FREQUENCY * 1e6:+.1f} ppm (run {self.aligned})")
+                f"{self.estimate / 1e9:.6f} GHz once vctrl reaches C1 at {held:.4f} V, "
+                f"{self.frequency_error / TARGET_FREQUENCY * 1e6:+.1f} ppm over the free cycles (run {self.aligned})")
             error = abs(self.frequency_error) / TARGET_FREQUENCY
             if error < tolerance or (attempt == 1 and error <= accepted) or attempt == 2:
                 break
-            # A trim after two runs goes by the gain that they show, where the tuning's was wrong.
+            # A trim after two runs goes by the gain that they show, where the first was wrong.
             step = gain
             if previous is not None and held != previous[1]:
-                measured = (settled - previous[0]) / (held - previous[1])
+                measured = (self.estimate - previous[0]) / (held - previous[1])
                 if measured > 0:
                     step = measured
-            previous = (settled, held)
+            previous = (self.estimate, held)
             self.vctrl -= self.frequency_error / step
         if abs(self.frequency_error) > ACCEPTED_ERROR * TARGET_FREQUENCY:
             raise RunError(f"the open loop stays {self.frequency_error / TARGET_FREQUENCY:+.2e} off 3.2 GHz "
@@ -847,9 +759,12 @@ class Loop:
         return columns, edges
 
 
-def open_frequency(columns, window=30e-9):
-    """Oscillator frequency and mean vctrl over the last window of an open-loop run."""
+def open_frequency(columns, window=30e-9, until=None):
+    """Oscillator frequency and mean vctrl over the last window of an open-loop run, or of its part up to
+    until (s)."""
     crossings = oscillator_crossings(columns)
+    if until is not None:
+        crossings = crossings[crossings <= until]
     if len(crossings) == 0:
         raise RunError("the oscillator did not start in the open loop")
     end = crossings[-1]
@@ -858,10 +773,17 @@ def open_frequency(columns, window=30e-9):
     return frequency(crossings, end - window, end), float(np.mean(columns["v(vctrl)"][inside]))
 
 
-def settled_control(columns):
-    """The voltage on C1 over the last reference period, where vctrl settles with the pumps off."""
+def settled_control(columns, until=None):
+    """The voltage on C1 over the last reference period of the run, or up to until (s), where vctrl settles
+    with the pumps off."""
+    if C1_PROBE not in columns:
+        raise RunError(f"the run has no column {C1_PROBE}")
     time = columns["time"]
-    return float(np.mean(columns[f"v(xpll.xlf.{FILTER_NODE})"][time >= time[-1] - REFERENCE_PERIOD]))
+    end = time[-1] if until is None else until
+    if end - REFERENCE_PERIOD < time[0] or end > time[-1]:
+        raise RunError(f"the run holds no reference period of C1 up to {end * 1e9:g} ns")
+    inside = (time >= end - REFERENCE_PERIOD) & (time <= end)
+    return float(np.mean(columns[C1_PROBE][inside]))
 
 
 def pfd_residual(columns, vdd, start, end=np.inf):
@@ -901,7 +823,7 @@ ENABLE_CYCLES = 17
 RELEASE_STEP = 20e-12               # s from the SSPD's zero at its first sample
 LOOP_CYCLES = 70                    # reference cycles simulated after release, whatever happens
 PRESET_TOLERANCE = 10e-6            # of the open loop against 3.2 GHz, where the closed run starts
-OPEN_PROBE = 0.015                  # V, the first open run's twin, for the whole loop's own gain
+RELEASE_SETTLE = 2                  # reference cycles after release left out of the free cycles' frequency
 
 
 @dataclass
@@ -947,12 +869,72 @@ def predicted_window(errors, cycles):
     return drift, final
 
 
+# THE OSCILLATOR'S START
+# The open runs read the oscillator 15 to 45 ns after its start, while it still drifts, and at slow and
+# fast tens of ppm of that drift come after release. A run of the oscillator with its loads at the loop's
+# band spans the free cycles, from release to the SSPD's enable, and gives what the open runs' estimate
+# misses of their frequency; a twin START_PROBE higher, as long as an open run, gives the gain.
+START_PROBE = 0.015                 # V
+START_PROBES = ("v(tank_p)", "v(tank_n)", "v(sb_p)", "v(sb_n)", "v(vctrl)", "v(xlf.zero)")
+# Alignment puts the release 47.4 to 57.4 ns into the run, so the last free cycle ends before 217.4 ns.
+START_RUN = PREROLL + ENABLE_CYCLES * REFERENCE_PERIOD
+
+
+def free_window(release):
+    """The free cycles of a closed run released at release (s): from RELEASE_SETTLE cycles after it to the
+    last sampling instant before the SSPD's enable."""
+    return release + RELEASE_SETTLE * REFERENCE_PERIOD, release + (ENABLE_CYCLES - 1) * REFERENCE_PERIOD
+
+
+@dataclass
+class Start:
+    vctrl: float                # V, the run's preset
+    crossings: np.ndarray       # s, rising tank crossings
+    estimate: float             # Hz, the open runs' estimate, read from this run
+    gain: float                 # Hz/V, between this run and its twin
+
+    def free_frequency(self, release):
+        """The tank's frequency over the free cycles of a closed run released at release (s)."""
+        start, stop = free_window(release)
+        if len(self.crossings) == 0 or stop > self.crossings[-1]:
+            raise RunError(f"the start run ends before the free cycles of a release at {release * 1e9:.1f} ns")
+        return frequency(self.crossings, start, stop)
+
+    def correction(self, release):
+        """What the open runs' estimate misses of the free cycles' frequency (Hz)."""
+        return self.free_frequency(release) - self.estimate
+
+
+def read_start(vctrl, columns, twin, gain):
+    """The Start of a start run at vctrl and its twin, both with START_PROBES; gain (Hz/V) stands where the
+    twin shows none."""
+    until = open_edges()[1]
+    found, read = open_frequency(columns, until=until)
+    twin_found, twin_read = open_frequency(twin, until=until)
+    if twin_read != read and (twin_found - found) / (twin_read - read) > 0:
+        gain = (twin_found - found) / (twin_read - read)
+    estimate = found + gain * (settled_control(columns, until) - read)
+    crossings = lockmeter.crossings(columns["time"], columns["v(tank_p)"] - columns["v(tank_n)"], 0.0, rising=True)
+    return Start(vctrl, crossings, estimate, gain)
+
+
+def oscillator_start(corner, band, vctrl, presets, gain, name="start"):
+    """The start run at vctrl and its twin, in parallel; gain (Hz/V) stands where the twin shows none."""
+    def run(preset, stop, tag):
+        columns = oscillator_run(corner, band, preset, tag, stop, presets, probes=START_PROBES)
+        columns[C1_PROBE] = columns.pop("v(xlf.zero)")
+        return columns
+
+    columns, twin = parallel(lambda: run(vctrl, START_RUN, name),
+                             lambda: run(vctrl + START_PROBE, open_edges()[1], f"{name}_twin"))
+    return read_start(vctrl, columns, twin, gain)
+
+
 # THE WHOLE TRANSISTOR LOOP
 
 # Each pump's current into vctrl comes through a 0 V ammeter of its own, and C1's node is read too.
 METERED = {"xsspd": "vsspd_meter", "xfll": "vfll_meter"}
 PUMP_PROBES = {"xsspd": "i(v.xpll.vsspd_meter)", "xfll": "i(v.xpll.vfll_meter)"}
-C1_PROBE = f"v(xpll.xlf.{FILTER_NODE})"
 LOOP_PROBES = [PROBES[name] for name in (
     "v(sample_clock)", "v(sb_p)", "v(sb_n)", "v(divided)", "v(up_out)", "v(dn_out)", "v(pfd_reference)",
     "v(vctrl)", "v(sspd_enable)", "v(clk_out_p)", "v(clk_out_n)", "i(vdd)")] + [
@@ -985,37 +967,43 @@ class WholeLoop:
     phase: np.ndarray           # one row a reference cycle from release: s after release, sampled error at
                                 # the sampler buffer and at the tank, both in ps
     cycles: dict                # identify.COLUMNS, one row a whole reference cycle from release
-    open_gain: float            # Hz/V, the open runs' own gain
+    start_gain: float           # Hz/V, between the start run and its twin
 
 
 @dataclass
 class Prepared:
-    """The loop preset within PRESET_TOLERANCE of 3.2 GHz and its last open run, which alignment reads."""
+    """The loop preset within PRESET_TOLERANCE of 3.2 GHz, its last open run, which alignment reads, and the
+    start run, which corrects the estimate."""
     loop: Loop
     columns: dict
     edges: list
-    cpu: float                  # CPU s of the kick and open runs
+    start: Start
+    cpu: float                  # CPU s of the start and open runs
 
 
 def prepare_loop(corner, tuning, presets, shift=0.0, log=log):
-    """The start-up kick's cancellation and the open runs that trim the preset. These need only the band,
-    vctrl and gain, so they can run while the other blocks are measured.
+    """The start run and the open runs that trim the preset. These need only the band, vctrl and gain, so
+    they can run while the other blocks are measured.
 
-    The kick's run is the loop's own oscillator at the band and the first preset, so the frequency that it
-    settles to moves the first open run's preset by the tuning's gain. The oscillator bench's lock voltage
-    and shift alone put the first open run 4,481 ppm off at fast (CI run on a clean clone of 2026-12-24),
-    where the run's settled frequency reads +9, -312 and +89 ppm from the first open run's at typical,
-    slow and fast (read again from that run's kick and open runs), so the probe's trim lands in one step.
+    The start run is the loop's own oscillator with its loads, so its frequency over the free cycles and
+    its twin's gain set the first open run's preset. The trims aim the estimate, corrected by the start
+    run, at 3.2 GHz for a release at the end of the pre-roll.
     """
-    cpu = cpu_total()
-    kicked, settled = startup_presets(corner, tuning.band, tuning.vctrl + shift, presets)
-    correction = -(settled - TARGET_FREQUENCY) / tuning.gain
-    log(f"start-up kick: {', '.join(f'{node} {value:.4f} V' for node, value in kicked.items())}; the oscillator "
-        f"settles to {settled / 1e9:.6f} GHz, so the first preset moves {correction * 1e3:+.1f} mV (run kick)")
-    loop = Loop(corner, tuning.band, tuning.vctrl, presets={**presets, **kicked})
-    columns, edges = loop.settle_frequency(tuning.gain, log, shift + correction, PRESET_TOLERANCE,
-                                           accepted=PRESET_TOLERANCE, probe=OPEN_PROBE)
-    return Prepared(loop, columns, edges, cpu_total() - cpu)
+    def prepare():
+        start = oscillator_start(corner, tuning.band, tuning.vctrl + shift, presets, tuning.gain)
+        free = start.free_frequency(PREROLL)
+        first = start.vctrl + (TARGET_FREQUENCY - free) / start.gain
+        correction = start.correction(PREROLL)
+        log(f"start run at {start.vctrl:.4f} V: the open runs' estimate {start.estimate / 1e9:.6f} GHz, the free cycles "
+            f"{free / 1e9:.6f} GHz, so {correction / TARGET_FREQUENCY * 1e6:+.1f} ppm; {start.gain / 1e6:.1f} MHz/V "
+            f"with its twin; the first preset moves {(first - start.vctrl) * 1e3:+.1f} mV (runs start, start_twin)")
+        loop = Loop(corner, tuning.band, first, presets=presets)
+        columns, edges = loop.settle_frequency(start.gain, log, 0.0, PRESET_TOLERANCE, accepted=PRESET_TOLERANCE,
+                                               correction=correction)
+        return Prepared(loop, columns, edges, start, 0.0)
+
+    prepared, cpu = accounted(prepare)
+    return replace(prepared, cpu=cpu)
 
 
 def whole_loop(corner, tuning, prepared, zero, linear, ranges, lol, log=log, name="loop"):
@@ -1025,13 +1013,17 @@ def whole_loop(corner, tuning, prepared, zero, linear, ranges, lol, log=log, nam
     linear the loop_model.Loop of the corner, ranges the SSPD's correct-sign range (early, late, s) and
     lol the discriminator's loss-of-lock thresholds (s, by side). The figures come from the last 20 cycles.
     """
-    cpu = cpu_total()
-    loop, columns, edges = prepared.loop, prepared.columns, prepared.edges
-    _, residual = alignment(columns, corner.vdd, edges, 0.0)
-    release = release_error(zero, residual, loop.frequency_error, lol, ranges)
+    loop, columns, edges, start = prepared.loop, prepared.columns, prepared.edges, prepared.start
+    aligned, residual = alignment(columns, corner.vdd, edges, 0.0)
+    correction = start.correction(aligned)
+    frequency_error = loop.estimate + correction - TARGET_FREQUENCY
+    log(f"the start run puts the free cycles {correction / TARGET_FREQUENCY * 1e6:+.1f} ppm from the open runs' "
+        f"estimate for a release at {aligned * 1e9:.1f} ns, so {frequency_error / TARGET_FREQUENCY * 1e6:+.1f} ppm "
+        f"from 3.2 GHz")
+    release = release_error(zero, residual, frequency_error, lol, ranges)
     first, _ = alignment(columns, corner.vdd, edges, release.offset)
     track = loop_model.phase_step(linear, LOOP_CYCLES - ENABLE_CYCLES + 1, zero * 1e-12 + release.step,
-                                  frequency_error=loop.frequency_error, zero=zero * 1e-12) * 1e12
+                                  frequency_error=frequency_error, zero=zero * 1e-12) * 1e12
     drift, final = predicted_window(track, LOOP_CYCLES)
     log(f"release at {first * 1e9:.3f} ns, {release.offset * 1e12:.1f} ps, so {release.step * 1e12:+.0f} ps from the "
         f"zero at the SSPD's enable and {release.pfd * 1e12:+.1f} ps on the PFD against its loss-of-lock threshold of "
@@ -1040,7 +1032,7 @@ def whole_loop(corner, tuning, prepared, zero, linear, ranges, lol, log=log, nam
 
     stop = first + LOOP_CYCLES * REFERENCE_PERIOD
     metered = replace(loop, top=(metered_top_level(corner.folder),))
-    data = metered.closed(edges, reference_edges(first, stop), stop, name, LOOP_PROBES)
+    data, closed_cpu = accounted(lambda: metered.closed(edges, reference_edges(first, stop), stop, name, LOOP_PROBES))
     columns = waveforms(data, LOOP_PROBES)
     window = stop - lockmeter.REFERENCE_CYCLES * REFERENCE_PERIOD
     figures = lockmeter.assess(columns, corner.vdd, first, zero, release_error=release.offset * 1e12,
@@ -1053,10 +1045,12 @@ def whole_loop(corner, tuning, prepared, zero, linear, ranges, lol, log=log, nam
     figures["lol_threshold_ps"] = release.threshold * 1e12
     figures["band"] = tuning.band
     figures["vctrl_start_v"] = loop.vctrl
-    figures["open_error_ppm"] = loop.frequency_error / TARGET_FREQUENCY * 1e6
+    figures["open_error_ppm"] = frequency_error / TARGET_FREQUENCY * 1e6
+    figures["start_correction_ppm"] = correction / TARGET_FREQUENCY * 1e6
     figures["run_us"] = LOOP_CYCLES * REFERENCE_PERIOD * 1e6
     figures["predicted_drift_ppm"] = drift
-    figures["loop_cpu_s"] = cpu_total() - cpu + prepared.cpu
+    figures["closed_cpu_s"] = closed_cpu
+    figures["loop_cpu_s"] = closed_cpu + prepared.cpu
     log(f"loop figures from run {name} ({corner.name}, {LOOP_CYCLES * REFERENCE_PERIOD * 1e6:g} us after release), "
         f"window {window * 1e6:.3f} to {stop * 1e6:.3f} us")
 
@@ -1084,4 +1078,4 @@ def whole_loop(corner, tuning, prepared, zero, linear, ranges, lol, log=log, nam
     for index in range(len(cycles["cycle"])):
         log("  " + identify.row_text(cycles, index))
     return WholeLoop(figures, first, enabled, np.column_stack([instants - first, errors, at_tank]), cycles,
-                     loop.open_gain)
+                     start.gain)

@@ -125,9 +125,9 @@ def ten_cycles():
     tuning = pllrun.tune(corner, log, presets)
 
     # SSPD, FILTER AND OPEN LOOP
-    # The start-up kick run is left out, because the run starts in lock and lasts ten cycles. The kick's
-    # tail slows the oscillator by at most 150 ppm, a walk of 1.5 ps a cycle, which the SSPD follows and
-    # the trend in lock takes out of both steps.
+    # The loop bench's start run is left out, because this run starts in lock and lasts ten cycles. The
+    # oscillator's start-up drift is a slow walk that the SSPD follows, and the trend in lock takes it out
+    # of both steps.
     loop = pllrun.Loop(corner, tuning.band, tuning.vctrl, logic=False, presets=presets)
     sspd, loop_filter, (open_columns, edges, error) = pllrun.parallel(
         lambda: blocks.sspd(corner, tuning.tank.amplitude, tuning.vctrl),

@@ -248,7 +248,6 @@ def release_figures(loop, zero):
 
 # MODEL AGAINST TRANSISTORS
 
-RELEASE_SETTLE = 2              # reference cycles after release left out of the drift fit
 AGREEMENT_CYCLES = 20           # at least this many sampled cycles with the SSPD on
 
 
@@ -257,7 +256,7 @@ def transistor_step(instants, errors, enabled, vco_frequency=3.2e9):
     oscillator's frequency offset then, from the phase drift while only the silent helper was on."""
     instants, errors = np.asarray(instants, float), np.asarray(errors, float)
     after = instants > enabled
-    before = np.flatnonzero(~after)[RELEASE_SETTLE:]
+    before = np.flatnonzero(~after)[pllrun.RELEASE_SETTLE:]
     if np.count_nonzero(after) < AGREEMENT_CYCLES:
         raise RunError(f"{np.count_nonzero(after)} sampled cycles with the SSPD on, {AGREEMENT_CYCLES} are needed")
     if len(before) < 4:
@@ -358,14 +357,14 @@ def identification(measured, loop, whole, folder):
     vctrl = float(np.mean(rows["vctrl_v"][first:]))
     figures.update({
         "id_kvco_mhz_per_v": kvco.kvco / 1e6, "block_kvco_mhz_per_v": oscillator.kvco / 1e6,
-        "open_kvco_mhz_per_v": whole.open_gain / 1e6, "id_kvco_rms_ppm": kvco.rms,
+        "start_kvco_mhz_per_v": whole.start_gain / 1e6, "id_kvco_rms_ppm": kvco.rms,
         "id_kvco_lag_mhz_per_v": kvco.lag_kvco / 1e6, "id_kvco_lag_share": kvco.lag_share,
         "id_kvco_lag_ns": kvco.lag_time * 1e9, "id_kvco_lag_rms_ppm": kvco.lag_rms, "id_vctrl_v": vctrl,
     })
     log(f"in the loop, oscillator at band {oscillator.band} and {vctrl:.4f} V: K_VCO {kvco.kvco / 1e6:.1f} MHz/V "
         f"(rms {kvco.rms:.2f} ppm), or {kvco.lag_kvco / 1e6:.1f} MHz/V with {kvco.lag_share:.3f} of it behind "
         f"{kvco.lag_time * 1e9:.0f} ns (rms {kvco.lag_rms:.2f} ppm); oscillator bench {oscillator.kvco / 1e6:.1f} "
-        f"MHz/V, open runs {whole.open_gain / 1e6:.1f} MHz/V")
+        f"MHz/V, start run and its twin {whole.start_gain / 1e6:.1f} MHz/V")
 
     # FILTER
     fitted = identify.filter_fit(rows)
@@ -441,7 +440,7 @@ def main(argv=None):
     corner = pllrun.Corner.from_environment()
 
     if arguments.mode == "loop":
-        # The kick and open runs need only the band and its gain, so they run beside the other blocks. They
+        # The start and open runs need only the band and its gain, so they run beside the other blocks. They
         # set when the closed run starts, and the blocks' runs have time to spare (loop bench, fast, CI run
         # on a clean clone of 2026-12-24: done at 631 s, the last open run at 1384 s), so those yield.
         oscillator, presets = pllrun.parallel(lambda: measure_oscillator(corner), lambda: pllrun.slow_nodes(corner))
@@ -475,6 +474,7 @@ def main(argv=None):
         if real_number is not None:
             figures["agreement_pct"] = real_number
         figures["release_offset_ppm"] = frequency / 3.2e9 * 1e6
+        figures["release_from_estimate_ppm"] = figures["release_offset_ppm"] - figures["open_error_ppm"]
         final, _, drift = predicted
         figures["linear_from_zero_ps"] = final - sspd.zero * 1e12
         figures["linear_drift_ppm"] = drift

@@ -1,6 +1,8 @@
 import os
+import re
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -273,6 +275,160 @@ def test_known_shift_sets_the_first_preset(monkeypatch, shift):
     assert loop.vctrl == pytest.approx(0.6 + shift)
 
 
+
+@pytest.mark.parametrize("correction", [+320e3, -320e3])
+def test_trim_aims_the_corrected_estimate_at_3_2_ghz(monkeypatch, correction):
+    # The free cycles run 100 ppm away from the open runs' estimate, so the trim moves the preset by that.
+    monkeypatch.setattr(pllrun.Loop, "open", linear_open(100e6))
+    loop = pllrun.Loop(corner=None, band=8, vctrl=0.60)
+    loop.settle_frequency(100e6, lambda text: None, tolerance=10e-6, accepted=10e-6, correction=correction)
+    assert loop.vctrl == pytest.approx(0.60 - correction / 100e6, abs=1e-6)
+    assert loop.estimate == pytest.approx(3.2e9 - correction, abs=2e3)
+    assert abs(loop.frequency_error) < 2e3
+
+
+# THE OSCILLATOR'S START
+
+def start_columns(frequency_at, stop=pllrun.START_RUN, lift_at=lambda time: 0.0, held=0.60, step=5e-12):
+    """A start run whose tank runs at frequency_at(time), with C1 at held and vctrl lift_at(time) above it."""
+    time = np.arange(0, stop + step / 2, step)
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (frequency_at(time[1:]) + frequency_at(time[:-1])) * step)])
+    wave = 0.3 * np.sin(2 * np.pi * phase)
+    return {"time": time, "v(tank_p)": wave, "v(tank_n)": -wave, "v(sb_p)": wave, "v(sb_n)": -wave,
+            "v(vctrl)": held + lift_at(time) + 0 * time, pllrun.C1_PROBE: np.full_like(time, held)}
+
+
+def stepped(before, after, at):
+    return lambda time: np.where(time < at, before, after)
+
+
+def test_start_correction_is_the_free_cycles_less_the_estimate():
+    # 3.2001 GHz through the open runs' window, 3.1999 GHz from 46 ns on; the twin 15 mV up runs 2 MHz faster.
+    columns = start_columns(stepped(3.2001e9, 3.1999e9, 46e-9))
+    twin = start_columns(stepped(3.2021e9, 3.2019e9, 46e-9), stop=45e-9, held=0.615)
+    start = pllrun.read_start(0.60, columns, twin, 90e6)
+    assert start.gain == pytest.approx(2e6 / 0.015, rel=1e-3)
+    assert start.estimate == pytest.approx(3.2001e9, abs=1e3)
+    assert start.free_frequency(50e-9) == pytest.approx(3.1999e9, abs=1e3)
+    assert start.correction(50e-9) == pytest.approx(-200e3, abs=2e3)
+
+
+def test_free_cycles_run_from_two_cycles_after_release_to_the_last_before_the_enable():
+    # Only 70 to 210 ns runs at 3.1995 GHz for a release at 50 ns; 10 MHz more outside shows in any wider window.
+    def frequency_at(time):
+        return np.where((time >= 70e-9) & (time <= 210e-9), 3.1995e9, 3.2095e9)
+
+    columns = start_columns(frequency_at)
+    twin = start_columns(lambda time: frequency_at(time) + 2e6, stop=45e-9, held=0.615)
+    start = pllrun.read_start(0.60, columns, twin, 130e6)
+    assert start.free_frequency(50e-9) == pytest.approx(3.1995e9, abs=1e3)
+    assert start.free_frequency(45e-9) - 3.1995e9 > 10e3
+    assert start.free_frequency(55e-9) - 3.1995e9 > 10e3
+
+
+@pytest.mark.parametrize("lift", [0.010, -0.006])
+def test_start_estimate_takes_vctrl_to_c1_so_a_lift_alone_needs_no_correction(lift):
+    # vctrl sits lift above C1 until 46 ns and on it after; the tank follows vctrl at 130 MHz/V.
+    def frequency_at(time, offset=0.0):
+        return 3.2e9 + 130e6 * (np.where(time < 46e-9, lift, 0.0) + offset)
+
+    columns = start_columns(frequency_at, lift_at=stepped(lift, 0.0, 46e-9))
+    twin = start_columns(lambda time: frequency_at(time, 0.015), stop=45e-9, held=0.615,
+                         lift_at=stepped(lift, 0.0, 46e-9))
+    start = pllrun.read_start(0.60, columns, twin, 90e6)
+    assert start.gain == pytest.approx(130e6, rel=1e-3)
+    assert start.estimate == pytest.approx(3.2e9, abs=1e3)
+    assert start.correction(50e-9) == pytest.approx(0.0, abs=2e3)
+
+
+@pytest.mark.parametrize("twin_shift", [0.0, -2e6])
+def test_start_keeps_the_given_gain_where_the_twin_shows_none(twin_shift):
+    columns = start_columns(lambda time: np.full_like(time, 3.2e9))
+    twin = start_columns(lambda time: np.full_like(time, 3.2e9 + twin_shift), stop=45e-9, held=0.615)
+    assert pllrun.read_start(0.60, columns, twin, 90e6).gain == 90e6
+
+
+def test_start_run_too_short_for_the_release_fails():
+    columns = start_columns(lambda time: np.full_like(time, 3.2e9), stop=200e-9)
+    twin = start_columns(lambda time: np.full_like(time, 3.202e9), stop=45e-9, held=0.615)
+    start = pllrun.read_start(0.60, columns, twin, 130e6)
+    with pytest.raises(pllrun.RunError, match="free cycles"):
+        start.correction(50e-9)
+
+
+def test_start_run_without_oscillation_or_c1_fails():
+    columns = start_columns(lambda time: np.full_like(time, 3.2e9))
+    twin = start_columns(lambda time: np.full_like(time, 3.202e9), stop=45e-9, held=0.615)
+    stopped = {**columns, "v(sb_p)": np.full_like(columns["time"], 0.6), "v(sb_n)": np.full_like(columns["time"], 0.5)}
+    with pytest.raises(pllrun.RunError, match="did not start"):
+        pllrun.read_start(0.60, stopped, twin, 130e6)
+    without = {name: values for name, values in columns.items() if name != pllrun.C1_PROBE}
+    with pytest.raises(pllrun.RunError, match="no column"):
+        pllrun.read_start(0.60, without, twin, 130e6)
+
+
+def fake_start_runs(monkeypatch, text_for):
+    """ngspice replaced by a writer of each run's wrdata file, text_for(vctrl preset, stop) giving its text."""
+    def ngspice(deck, folder, name):
+        preset = float(re.search(r"(?m)^vctrl_source vctrl_source 0 (\S+)", deck).group(1))
+        stop = float(re.search(r"(?m)^tran \S+ (\S+)", deck).group(1))
+        (folder / f"{name}.txt").write_text(text_for(preset, stop))
+        return ""
+    monkeypatch.setattr(pllrun, "ngspice", ngspice)
+
+
+def wrdata_text(columns, names):
+    table = np.column_stack([columns["time"], *(columns[name] for name in names)])
+    return "time " + " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in table) + "\n"
+
+
+def test_oscillator_start_reads_both_runs_by_their_probes(monkeypatch, tmp_path):
+    # Each run's tank follows its preset at 130 MHz/V and falls 100 ppm at 46 ns.
+    def text_for(preset, stop):
+        columns = start_columns(lambda time: np.where(time < 46e-9, 3.2e9, 3.19968e9) + 130e6 * (preset - 0.60),
+                                stop=stop, held=preset, step=10e-12)
+        columns["v(xlf.zero)"] = columns.pop(pllrun.C1_PROBE)
+        return wrdata_text(columns, list(pllrun.START_PROBES))
+
+    fake_start_runs(monkeypatch, text_for)
+    corner = pllrun.Corner("typ", VDD, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    start = pllrun.oscillator_start(corner, 8, 0.60, {}, 90e6)
+    assert start.vctrl == 0.60
+    assert start.gain == pytest.approx(130e6, rel=2e-3)
+    assert start.estimate == pytest.approx(3.2e9, abs=2e3)
+    assert start.correction(52e-9) == pytest.approx(-320e3, abs=3e3)
+
+
+@pytest.mark.parametrize("case", ["start_run_garbled.txt", "start_run_missing_column.txt"])
+def test_oscillator_start_with_a_bad_run_file_fails(monkeypatch, tmp_path, case):
+    text = (Path(__file__).parent / "cases" / case).read_text()
+    fake_start_runs(monkeypatch, lambda preset, stop: text)
+    corner = pllrun.Corner("typ", VDD, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    with pytest.raises(pllrun.RunError):
+        pllrun.oscillator_start(corner, 8, 0.60, {}, 90e6)
+
+
+@pytest.mark.parametrize("free", [3.1995e9, 3.2008e9])
+def test_first_open_run_starts_where_the_start_run_puts_the_free_cycles_at_3_2_ghz(monkeypatch, free):
+    # The start run at 0.60 V reads 3.2 GHz in the open runs' window and free below or above it; the loop
+    # follows its preset at 128 MHz/V as the start pair shows, so one open run lands on 3.2 GHz.
+    crossings = np.arange(0, pllrun.START_RUN, 1 / free)
+    start = pllrun.Start(0.60, crossings, 3.2e9, 128e6)
+    monkeypatch.setattr(pllrun, "oscillator_start", lambda *arguments: start)
+    starts = []
+
+    def run(self, name, preroll=pllrun.PREROLL):
+        starts.append((name, self.vctrl))
+        return linear_open(128e6)(self, name, preroll)
+
+    monkeypatch.setattr(pllrun.Loop, "open", run)
+    tuning = pllrun.Tuning(band=8, vctrl=0.62, gain=110e6, tank=None)
+    prepared = pllrun.prepare_loop(None, tuning, {}, shift=-0.02, log=lambda text: None)
+    assert starts[0] == ("open_0", pytest.approx(0.60 - (free - 3.2e9) / 128e6, abs=1e-6))
+    assert prepared.loop.aligned == "open_0"
+    assert prepared.loop.frequency_error == pytest.approx(0.0, abs=2e3)
+    assert prepared.start is start
+
 # TUNING
 
 @pytest.mark.parametrize("low, high", [(3, 12), (12, 3)])
@@ -397,6 +553,21 @@ def test_concurrent_runs_each_log_their_own_cpu(tmp_path, monkeypatch):
     assert cpu["long"] > 5 * cpu["short"] > 0
 
 
+
+def test_accounted_counts_its_own_runs_and_not_another_threads(tmp_path, monkeypatch):
+    monkeypatch.setattr(pllrun, "LEDGER", [])
+    deck = "rc\nv1 a 0 pulse(0 1 0 1n 1n 50n 100n)\nr1 a b 1k\nc1 b 0 1p\n.control\ntran 0.1n 4u\n.endc\n.end\n"
+    other = deck.replace("4u", "40u")
+
+    def own():
+        return pllrun.parallel(lambda: pllrun.ngspice(deck, tmp_path, "first"),
+                               lambda: pllrun.ngspice(deck, tmp_path, "second"))
+
+    (_, cpu), _ = pllrun.parallel(lambda: pllrun.accounted(own), lambda: pllrun.ngspice(other, tmp_path, "other"))
+    runs = dict(pllrun.LEDGER)
+    assert cpu == pytest.approx(runs["first"] + runs["second"])
+    assert runs["other"] > 2 * cpu > 0
+
 # THE RELEASE
 
 def linear_loop(gm=7.3e-6):
@@ -462,71 +633,6 @@ def test_preset_clears_follow_the_reference_source_not_ref_in():
     assert all(words[2] == "ref_source" for words in clears)
 
 
-# THE OSCILLATOR'S START-UP KICK
-
-def test_period_mean_drops_the_swing_and_keeps_the_offset():
-    time = np.arange(0, 20e-9, 2e-12)
-    values = 1.1 + 0.3 * np.sin(2 * np.pi * time / PERIOD + 0.4)
-    crossings = np.arange(0.1e-9, 20e-9, PERIOD)
-    assert pllrun.period_mean(time, values, crossings, 2e-9, 12e-9) == pytest.approx(1.1, abs=0.1e-3)
-    assert pllrun.period_mean(time, values + 5e-3, crossings, 2e-9, 12e-9) == pytest.approx(1.105, abs=0.1e-3)
-
-
-def test_period_mean_needs_a_whole_period():
-    time = np.arange(0, 20e-9, 2e-12)
-    with pytest.raises(pllrun.RunError):
-        pllrun.period_mean(time, np.ones_like(time), np.array([5e-9]), 2e-9, 12e-9)
-
-
-CENTRES = [27e-9, 42e-9, 57e-9, 72e-9]
-
-
-def tail(kick, decay, settled=0.0):
-    return [settled + kick * np.exp(-centre / decay) for centre in CENTRES]
-
-
-@pytest.mark.parametrize("kick", [-9e-3, 4e-3])
-def test_kick_offset_extrapolates_the_tail_to_time_zero(kick):
-    assert pllrun.kick_offset(tail(kick, 60e-9), CENTRES) == pytest.approx(kick, rel=1e-9)
-    assert pllrun.kick_offset(tail(kick, 120e-9), CENTRES) == pytest.approx(kick, rel=1e-9)
-    assert abs(tail(kick, 60e-9)[0]) < abs(kick)
-
-
-@pytest.mark.parametrize("kick, settled", [(-9e-3, 3e-3), (-9e-3, -3e-3), (4e-3, -2e-3), (-6e-3, 4e-3)])
-def test_kick_offset_leaves_out_where_the_swing_holds_the_node(kick, settled):
-    # The tail decays to settled, not to the operating point: only the tail is cancelled.
-    assert pllrun.kick_offset(tail(kick, 50e-9, settled), CENTRES) == pytest.approx(kick, rel=1e-9)
-
-
-@pytest.mark.parametrize("offsets", [
-    [-5e-3, -2e-3, 1e-3, 4e-3],             # never settles
-    [2e-3, -1e-3, -0.5e-3, -0.4e-3],        # steps change sign
-    [-2e-3, -3e-3, -5e-3, -8e-3],           # grows
-    [-4e-3, -4e-3, -3e-3, -2.5e-3],
-    [0.2e-3, 0.1e-3, 0.05e-3, 0.025e-3],    # too small to matter
-    [-8e-3, -4e-3, -3e-3, -2.9e-3],         # two decay rates
-])
-def test_kick_offset_leaves_a_node_off_one_tail_alone(offsets):
-    assert pllrun.kick_offset(offsets, CENTRES) == 0.0
-
-
-def test_kick_offset_needs_four_windows():
-    with pytest.raises(pllrun.RunError, match="four windows"):
-        pllrun.kick_offset(tail(4e-3, 60e-9)[:3], CENTRES[:3])
-
-
-def test_probe_twin_gives_the_first_trim_the_loops_own_gain(monkeypatch):
-    # The tuning's gain is 130 MHz/V where the loop's is 100: the twin 15 mV up shows the loop's own.
-    names = []
-    monkeypatch.setattr(pllrun.Loop, "open", linear_open(100e6, names))
-    loop = pllrun.Loop(corner=None, band=8, vctrl=0.62)
-    loop.settle_frequency(130e6, lambda text: None, tolerance=10e-6, accepted=10e-6, probe=0.015)
-    assert sorted(names[:2]) == ["open_0", "open_probe"]
-    assert loop.aligned == "open_1"
-    assert loop.vctrl == pytest.approx(0.60, abs=1e-5)
-    assert abs(loop.frequency_error) < 10e-6 * 3.2e9
-
-
 def test_children_cpu_counts_a_finished_child_and_not_its_wall_time():
     before = pllrun.children_cpu()
     subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass"],
@@ -534,38 +640,6 @@ def test_children_cpu_counts_a_finished_child_and_not_its_wall_time():
     subprocess.run([sys.executable, "-c", "import time; time.sleep(0.3)"], check=True)
     used = pllrun.children_cpu() - before
     assert 0.25 < used < 0.55
-
-
-# THE FIRST PRESET FROM THE KICK'S RUN
-
-@pytest.mark.parametrize("settled, amount, ratio", [(3.2e9, 400e3, 0.6), (3.19e9, -250e3, 0.3)])
-def test_tail_value_reaches_the_end_of_a_geometric_tail(settled, amount, ratio):
-    values = [settled + amount * ratio ** k for k in range(3)]
-    assert pllrun.tail_value(values) == pytest.approx(settled, abs=1.0)
-
-
-@pytest.mark.parametrize("values", [[3.0, 2.0, 2.5], [1.0, 2.0, 4.0], [4.0, 2.0, 2.0]])
-def test_tail_value_keeps_the_last_where_no_tail_decays(values):
-    assert pllrun.tail_value(values) == values[-1]
-
-
-@pytest.mark.parametrize("settled", [3.1872e9, 3.2065e9])
-def test_first_open_run_starts_where_the_kicks_run_settles(monkeypatch, settled):
-    # The kick's run at 0.60 V settles 12.8 MHz low (or 6.5 MHz high); at 128 MHz/V that is 0.1 V up
-    # (or 0.05 V down), which the first open run takes on top of the known shift.
-    starts = []
-
-    def run(self, name, preroll=pllrun.PREROLL):
-        starts.append((name, self.vctrl))
-        return linear_open(128e6)(self, name, preroll)
-
-    monkeypatch.setattr(pllrun, "startup_presets", lambda *arguments: ({}, settled))
-    monkeypatch.setattr(pllrun.Loop, "open", run)
-    tuning = pllrun.Tuning(band=8, vctrl=0.62, gain=128e6, tank=None)
-    prepared = pllrun.prepare_loop(None, tuning, {}, shift=-0.02, log=lambda text: None)
-    first = dict(starts)["open_0"]
-    assert first == pytest.approx(0.60 - (settled - 3.2e9) / 128e6, abs=1e-6)
-    assert prepared.loop.aligned in ("open_0", "open_1")
 
 
 # PRIORITY
@@ -583,21 +657,3 @@ def test_runs_in_the_background_run_nicer_in_parallel_too(tmp_path, monkeypatch)
     inner = pllrun.in_background(lambda: pllrun.parallel(lambda: run("first"), lambda: run("second")), 7)
     assert inner == [base + 7, base + 7]
     assert run("after") == base
-
-
-def test_probe_twin_gain_also_takes_the_reading_on_to_c1(monkeypatch):
-    # Each window reads vctrl 10 mV above C1. The loop's gain is 160 MHz/V and the tuning's 130: taken on
-    # to C1 by the tuning's gain, the estimate would be 300 kHz (94 ppm) off and the trim would stop there.
-    def run(self, name, preroll=pllrun.PREROLL):
-        held = self.vctrl
-        found = 3.2e9 + 160e6 * (held + 0.010 - 0.60)
-        time = np.arange(0, preroll, 2e-12)
-        wave = 0.2 * np.sin(2 * np.pi * found * time)
-        return ({"time": time, "v(sb_p)": wave, "v(sb_n)": -wave, "v(vctrl)": np.full_like(time, held + 0.010),
-                 f"v(xpll.xlf.{pllrun.FILTER_NODE})": np.full_like(time, held)}, [])
-
-    monkeypatch.setattr(pllrun.Loop, "open", run)
-    loop = pllrun.Loop(corner=None, band=8, vctrl=0.62)
-    loop.settle_frequency(130e6, lambda text: None, tolerance=10e-6, accepted=10e-6, probe=0.015)
-    assert loop.vctrl == pytest.approx(0.60, abs=1e-5)
-    assert abs(loop.frequency_error) < 10e-6 * 3.2e9
