@@ -436,9 +436,11 @@ def oscillator_with_loads(more=()):
 # The sampler buffers' switched-capacitor reference takes 300 to 500 ns to settle, longer than any
 # pre-roll, and the tank's load and the divider's clock follow its tail current. A quiet run of the
 # blocks around it, without the oscillator, so that its steps follow the 100 MHz clock alone, measures
-# the settled values. Every later run of the bench starts from them through .ic.
+# the settled values. Every later run of the bench starts from them through .ic. The current-source
+# loads' common-mode gate is one of them: left to the operating point, the whole loop's finds no start.
 SLOW_NODES = tuple(f"{buffer}.{node}" for buffer in ("xsb", "xsbr")
-                   for node in ("sc_node", "comp", "copy_gate", "tail_gate", "ota_out", "gate_bias")) + ("vmid", "vcm")
+                   for node in ("sc_node", "comp", "copy_gate", "tail_gate", "ota_out", "gate_bias", "load_gate")
+                   ) + ("vmid", "vcm")
 QUIET_TIME = 600e-9
 QUIET_STEP = 50e-12
 QUIET_BLOCKS = ("xcoil", "xsb", "xsbr", "xsspd", "xout", "xbias", "xlf", "xref", "xw_tank_p", "xw_tank_n", "xw_vctrl",
