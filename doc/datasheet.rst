@@ -45,7 +45,7 @@ After reset the logic holds the bias off, both pumps off and vctrl at vmid. With
      - one band towards the kept count's sign, at most two steps, then back to ACQUIRE
    * - 6
      - LOCKED
-     - after 128 cycles with no activity, no loss of lock and the SSPD on; the helper's pump is off;
+     - after 256 cycles with no activity, no loss of lock and the SSPD on; the helper's pump is off;
        activity or loss of lock returns to ACQUIRE
    * - 7
      - FAIL

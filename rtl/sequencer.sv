@@ -11,7 +11,9 @@ module sequencer
     parameter int RELEASE_CYCLES       = 64,
     parameter int AFTER_RELEASE_CYCLES = 160,
     parameter int STEP_CYCLES          = 32,
-    parameter int LOCK_CYCLES          = 128,
+    // 2.56 us of quiet: a hand-over from the helper leaves a tail with the filter zero's time constant
+    // (R x C1, 0.91 us), which is within 3 ps of the zero only after 2 to 3 time constants.
+    parameter int LOCK_CYCLES          = 256,
     parameter int STOP_CYCLES          = 16,
     parameter int MAX_STEPS            = 2
 ) (

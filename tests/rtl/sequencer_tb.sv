@@ -39,6 +39,7 @@ module sequencer_tb;
 
     always #5000 reference = ~reference;
 
+    localparam int LOCK = 256;   // silent cycles that lock needs: the sequencer's LOCK_CYCLES
     sequencer dut (.*);
 
     sspd_handover handover (
@@ -150,7 +151,7 @@ module sequencer_tb;
         expect_state(SEQUENCE_BIAS, 1, 3, {label, ": bias"});
         expect_state(SEQUENCE_SEARCH, 100, 100, {label, ": search after 1 us of bias"});
         expect_state(SEQUENCE_ACQUIRE, search_cycles, search_cycles + 3, {label, ": helper after the search"});
-        expect_state(SEQUENCE_LOCKED, 16 + 128, 16 + 128 + 4, {label, ": lock after 16 quiet and 128 silent cycles"});
+        expect_state(SEQUENCE_LOCKED, 16 + LOCK, 16 + LOCK + 4, {label, $sformatf(": lock after 16 quiet and %0d silent cycles", LOCK)});
     endtask
 
     initial begin
@@ -186,8 +187,8 @@ module sequencer_tb;
         check(band === 4'd9, $sformatf("band kept %0d, expected 9", band));
         expect_outputs(1'b1, 1'b0, 1'b1, 1'b1, 1'b0, 1'b1, "helper");
         check(out_enable === 1'b0, "the output must stay off until the first lock");
-        wait_state(SEQUENCE_LOCKED, 200, result);
-        check(result >= 143 && result <= 147, $sformatf("locked %0d cycles after the helper started", result + 1));
+        wait_state(SEQUENCE_LOCKED, LOCK + 72, result);
+        check(result >= LOCK + 15 && result <= LOCK + 19, $sformatf("locked %0d cycles after the helper started", result + 1));
         pins();
         check(locked === 1'b1 && out_enable === 1'b1 && handover_sspd === 1'b1 && handover_fll === 1'b1,
               "in lock: locked, output, SSPD and the hand-over's helper enable on");
@@ -207,7 +208,7 @@ module sequencer_tb;
         check(helper_pump === 1'b1, "lol in lock must turn the helper pump on again");
         check(out_enable === 1'b1, "the output stays on while the helper re-acquires");
         check(handover_sspd === 1'b1, "lol alone must leave the SSPD on");
-        expect_state(SEQUENCE_LOCKED, 126, 131, "re-lock after lol");
+        expect_state(SEQUENCE_LOCKED, LOCK - 2, LOCK + 3, "re-lock after lol");
 
         // LOSS OF LOCK: DISCRIMINATOR OUTPUT
         @(posedge reference) #300 discriminator_out = 1'b1;
@@ -216,7 +217,7 @@ module sequencer_tb;
         cycles(1);
         check(handover_sspd === 1'b0, "activity must turn the SSPD off");
         check(helper_pump === 1'b1, "activity in lock must turn the helper pump on within two cycles");
-        expect_state(SEQUENCE_LOCKED, 16 + 125, 16 + 131, "re-lock after activity");
+        expect_state(SEQUENCE_LOCKED, 16 + LOCK - 3, 16 + LOCK + 3, "re-lock after activity");
 
         // REFERENCE LOST AND BACK
         lock_losses = 0;
@@ -225,7 +226,7 @@ module sequencer_tb;
         reference_lost = 1'b0;
         cycles(1);
         check(state === SEQUENCE_ACQUIRE && lock_losses == 1, "reference lost must end lock");
-        expect_state(SEQUENCE_LOCKED, 120, 135, "re-lock after the reference returned");
+        expect_state(SEQUENCE_LOCKED, LOCK - 8, LOCK + 7, "re-lock after the reference returned");
 
         // DIVIDED CLOCK STOPS IN LOCK
         lock_losses = 0;
@@ -245,7 +246,7 @@ module sequencer_tb;
         check(state === SEQUENCE_OFF, "restart must leave the failure");
         pins();
         check(cal_fail === 1'b0, "restart must clear cal_fail");
-        expect_state(SEQUENCE_LOCKED, 100 + 270 + 143, 100 + 270 + 151, "lock after restart");
+        expect_state(SEQUENCE_LOCKED, 100 + 270 + LOCK + 15, 100 + 270 + LOCK + 23, "lock after restart");
         enable = 1'b0;
         cycles(1);
         check(state === SEQUENCE_OFF, "enable low must stop the sequencer at once");
@@ -287,7 +288,7 @@ module sequencer_tb;
             stay++;
         end
         check(stay == 64, $sformatf("SSPD alone for %0d cycles, not 64", stay));
-        expect_state(SEQUENCE_LOCKED, 100, 160, "parked: lock after the SSPD ran alone");
+        expect_state(SEQUENCE_LOCKED, LOCK - 28, LOCK + 32, "parked: lock after the SSPD ran alone");
         check(band === 4'd9, "parked: the band must not move");
 
         // BAND BELOW THE TARGET, HELPER NEVER QUIET
@@ -366,14 +367,14 @@ module sequencer_tb;
         expect_state(SEQUENCE_ACQUIRE, 101, 103, "manual: helper straight after the bias");
         pins();
         check(searches == 0 && band === 4'd4, "manual: no search, forced band");
-        expect_state(SEQUENCE_LOCKED, 143, 147, "manual: lock");
+        expect_state(SEQUENCE_LOCKED, LOCK + 15, LOCK + 19, "manual: lock");
         forced_band = 4'd6;
         @(posedge reference) #1 band_written = 1'b1;
         @(posedge reference) #1 band_written = 1'b0;
         check(state === SEQUENCE_STEP, "manual: band write re-acquires");
         pins();
         check(band === 4'd6 && locked === 1'b0, "manual: band write moves the band and ends lock");
-        expect_state(SEQUENCE_LOCKED, 31 + 144, 31 + 148, "manual: lock in the new band");
+        expect_state(SEQUENCE_LOCKED, 31 + LOCK + 16, 31 + LOCK + 20, "manual: lock in the new band");
         activity_mode = 1;
         expect_state(SEQUENCE_RELEASE, 500, 504, "manual: SSPD alone");
         cycles(3000);
