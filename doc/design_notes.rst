@@ -387,10 +387,10 @@ Control logic
 - With the held voltage taken as a clipped ramp (sspd_swing 0.38 V against 0.52 V before), ``locked``
   rose 128 silent cycles after a 1 ns phase step while the sampled phase still sat 2 to 7 ps from the
   SSPD's zero and moved towards it by about 5 ps/µs: ten failures of case clear_round_trip (logic
-  bench, model, typical, 2026-12-25). The hand-over from the helper leaves C1 off its settled charge, and
-  that tail decays with the filter zero's time constant, R x C1 = 0.91 µs. Lock now needs 256 silent
-  cycles, 2.56 µs, and the case passes; the cold start locks in 10.59 µs and one band step in 18.86 µs
-  (same bench).
+  bench, model, typical, 2026-12-25). A tail that slow is of the order of the filter zero's time
+  constant, R x C1 = 0.91 µs; its cause in the hand-over is not yet shown by a step test. Lock now
+  needs 256 silent cycles, 2.56 µs, and the case passes; the cold start locks in 10.59 µs and one band
+  step in 18.86 µs (same bench).
 
 Real-number models
 ------------------
