@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import copy
 import json
 import os
 import sys
@@ -24,6 +25,7 @@ from pllrun import RunError, log                # noqa: E402
 FILTER_STEP = 1e-9              # the real-number filter's observation step, well under its 15 ns time constant
 PARAMETER_FILE = "model_parameters.txt"
 IDENTIFICATION_FILE = "identification.json"
+MODEL_FILE = "model_loop.json"
 # The whole loop reaches 3.2 GHz 26 mV below the oscillator bench's vlock (open loop, typical).
 LOOP_VCTRL_SHIFT = -0.026
 
@@ -37,10 +39,28 @@ class Blocks:
     discriminator: blocks.Discriminator
     divider: blocks.Divider
     sspd: blocks.Sspd
+    step: blocks.OscillatorStep = None
 
     @property
     def cpu(self):
-        return sum(part.cpu for part in vars(self).values())
+        return sum(part.cpu for part in vars(self).values() if part is not None)
+
+    @property
+    def tank_zero(self):
+        """The SSPD's zero as a crossing of the real tank after the sampling instant: the zero at the
+        buffer's output, which the SSPD deck measures behind a sine stand-in, less the delay from the real
+        tank through the buffer with the SSPD behind it."""
+        return self.sspd.zero + self.sspd.buffer_delay - self.step.tank_delay
+
+    @property
+    def model_oscillator(self):
+        """The oscillator's table with the lock band scaled about its 3.2 GHz point to the step's gain."""
+        oscillator = copy.copy(self.oscillator)
+        oscillator.table = np.array(oscillator.table, float)
+        oscillator.table[oscillator.band] = scaled_row(oscillator.controls, oscillator.table[oscillator.band],
+                                                       self.step.kvco)
+        oscillator.kvco = self.step.kvco
+        return oscillator
 
 
 def corner_setting(name):
@@ -84,20 +104,44 @@ def measure(corner, oscillator=None):
     return Blocks(bias, oscillator, network, helper, discriminator, divider, sspd)
 
 
+def measure_step(corner, measured, vctrl):
+    """The oscillator's vctrl step at its lock band and vctrl, against its twin."""
+    oscillator = measured.oscillator
+    step = blocks.oscillator_step(corner, oscillator.band, vctrl, oscillator.preroll)
+    log(f"oscillator step at band {oscillator.band} and {vctrl:.4f} V: K_VCO {step.kvco / 1e6:.1f} MHz/V settled, "
+        f"{step.lag_share:.3f} of it behind {step.lag_time * 1e9:.1f} ns (rms {step.fit_rms * 1e15:.1f} fs); tank to "
+        f"buffer {step.tank_delay * 1e12:.2f} ps against the SSPD deck's {measured.sspd.buffer_delay * 1e12:.2f} ps, "
+        f"tank {step.tank_amplitude:.3f} V a side ({step.cpu:.0f} s)")
+    measured.step = step
+    return measured
+
+
+def scaled_row(controls, row, kvco, target=3.2e9):
+    """A band's frequencies scaled about the vctrl where they reach target, so that the slope there is
+    kvco. The row stays rising because kvco is positive."""
+    controls, row = np.asarray(controls, float), np.asarray(row, float)
+    segment = int(np.clip(np.searchsorted(row, target) - 1, 0, len(row) - 2))
+    slope = (row[segment + 1] - row[segment]) / (controls[segment + 1] - controls[segment])
+    if slope <= 0 or kvco <= 0:
+        raise RunError(f"the band's table slope {slope:.3g} Hz/V or its step gain {kvco:.3g} Hz/V is not positive")
+    return target + (row - target) * kvco / slope
+
+
 # THE LINEAR LOOP
 
 def linear_loop(measured):
-    sspd, network = measured.sspd, measured.loop_filter
+    sspd, network, step = measured.sspd, measured.loop_filter, measured.step
     return loop_model.Loop(slope=sspd.slope, gm=sspd.gm, pump_ratio=sspd.pump_ratio, resistor=network.resistor,
-                           c1=network.c1, c2=network.c2, kvco=measured.oscillator.kvco,
-                           pump_delay=max(sspd.pump_delay, 0.0), leak=network.leak)
+                           c1=network.c1, c2=network.c2, kvco=step.kvco, pump_delay=max(sspd.pump_delay, 0.0),
+                           leak=network.leak, lag_share=step.lag_share, lag_time=step.lag_time)
 
 
 # THE REAL-NUMBER MODELS
 
 def model_parameters(measured, vdd):
     """Parameters of the real-number models, SI units, under the names that the models read."""
-    oscillator, sspd, discriminator, divider = measured.oscillator, measured.sspd, measured.discriminator, measured.divider
+    sspd, discriminator, divider, step = measured.sspd, measured.discriminator, measured.divider, measured.step
+    oscillator = measured.model_oscillator
     values = {
         "vdd": vdd,
         "vmid": measured.bias.vmid,
@@ -111,7 +155,9 @@ def model_parameters(measured, vdd):
         for point in range(len(oscillator.controls)):
             values[f"vco_frequency_{band}_{point}"] = oscillator.table[band, point]
     values.update({
-        "sampler_buffer_delay": sspd.buffer_delay,
+        "vco_lag_share": step.lag_share,
+        "vco_lag_time": step.lag_time,
+        "sampler_buffer_delay": step.tank_delay,
         "sspd_slope": sspd.slope,
         "sspd_swing": sspd.swing,
         "sspd_offset": sspd.zero + sspd.buffer_delay,
@@ -142,6 +188,18 @@ def model_parameters(measured, vdd):
     for stage, delay in enumerate(divider.stage_delays):
         values[f"tspc_stage_delay_{stage}"] = delay
     return values
+
+
+def model_record(measured, loop):
+    """What tools/inloop_terms.py needs to rebuild the model's terms one at a time: the linear loop, both
+    zeros at the tank, both gains and the lock band's table before its scaling."""
+    sspd, step, oscillator = measured.sspd, measured.step, measured.oscillator
+    return {
+        "loop": {name: getattr(loop, name) for name in loop.__dataclass_fields__},
+        "deck_zero": sspd.zero, "model_zero": measured.tank_zero, "deck_buffer_delay": sspd.buffer_delay,
+        "tank_delay": step.tank_delay, "table_kvco": oscillator.kvco, "band": oscillator.band,
+        "table_row": [float(value) for value in oscillator.table[oscillator.band]],
+    }
 
 
 def write_parameters(path, values):
@@ -222,7 +280,7 @@ def model_phase_step(compiled, parameters, band, vctrl, error, cycles):
 
 def settling_figures(measured, compiled, parameters):
     """The settling run's start with each sign of phase and frequency, through the real-number loop."""
-    oscillator, sspd = measured.oscillator, measured.sspd
+    oscillator, sspd = measured.model_oscillator, measured.sspd
     return settling_starts.figures(compiled, parameters, oscillator.band,
                                    lambda frequency: control_for(oscillator, oscillator.band, frequency),
                                    sspd.zero + sspd.buffer_delay)
@@ -284,30 +342,32 @@ def agreement_pct(model, transistors, zero, enabled=0):
 def compare(measured, loop, whole, compiled, parameters):
     """Agreement of the real-number loop and of the linear loop with the whole transistor loop, all on the
     tank's phase. The real-number loop starts from the same release with the same phase and frequency
-    error and goes through its own hand-over; the linear loop starts at the SSPD's enable."""
+    error and goes through its own hand-over; the linear loop starts at the SSPD's enable. Both settle
+    on the model's zero at the real tank, while the step that the agreement is a share of is still taken
+    from the SSPD deck's zero, as before."""
     if whole.phase.ndim != 2 or whole.phase.shape[1] < 3:
         raise RunError("the whole loop's phase has no column of tank crossings")
     instants, tank = whole.release + whole.phase[:, 0], whole.phase[:, 2] * 1e-12
     errors, frequency = transistor_step(instants, tank, whole.enabled)
-    sspd, oscillator = measured.sspd, measured.oscillator
+    sspd, oscillator, zero = measured.sspd, measured.model_oscillator, measured.tank_zero
 
-    linear = loop_model.phase_step(loop, len(errors), errors[0], frequency_error=frequency, zero=sspd.zero)
+    linear = loop_model.phase_step(loop, len(errors), errors[0], frequency_error=frequency, zero=zero)
     linear_pct = agreement_pct(linear, errors, sspd.zero)
     predicted = lockmeter.tail(instants[instants > whole.enabled], linear * 1e12)
     final, span, drift = predicted
-    log(f"linear loop at the run's end: {final - sspd.zero * 1e12:+.2f} ps from the zero, "
+    log(f"linear loop at the run's end: {final - zero * 1e12:+.2f} ps from the model's zero, "
         f"span {span:.2f} ps, drift {drift:+.2f} ppm over the last 0.2 us")
 
     # A real-number loop that refuses these parameters gives no figure, and the row is left without one.
     vctrl = control_for(oscillator, oscillator.band, 3.2e9 + frequency)
+    delay = measured.step.tank_delay
     try:
-        rows = model_phase_step(compiled, parameters, oscillator.band, vctrl, tank[0] + sspd.buffer_delay, len(tank))
+        rows = model_phase_step(compiled, parameters, oscillator.band, vctrl, tank[0] + delay, len(tank))
     except RunError as error:
         log(f"real-number phase step: {error}; agreement_pct is not printed")
         return None, linear_pct, frequency, predicted
     enabled = len(tank) - len(errors)
-    return (agreement_pct(rows[:, 1] - sspd.buffer_delay, tank, sspd.zero, enabled), linear_pct, frequency,
-            predicted)
+    return agreement_pct(rows[:, 1] - delay, tank, sspd.zero, enabled), linear_pct, frequency, predicted
 
 
 # EACH BLOCK INSIDE THE LOOP
@@ -331,7 +391,7 @@ def identification(measured, loop, whole, folder):
         "id_charge_per_ps_fc": float(plain.gains[0]), "block_charge_per_ps_fc": block_gain,
         "id_settled_charge_per_ps_fc": plain.settled, "block_sweep_charge_per_ps_fc": sweep_gain,
         "id_memory_1": plain.memory(1), "id_memory_2": plain.memory(2), "block_memory_1": sweep_memory,
-        "id_zero_ps": plain.zero, "block_zero_ps": zero,
+        "id_zero_ps": plain.zero, "block_zero_ps": zero, "model_zero_ps": measured.tank_zero * 1e12,
         "id_charge_rms_fc": plain.rms,
         "id_curvature_fc_per_ps2": curved.curvature, "block_curvature_fc_per_ps2": sweep_curvature,
         "id_curved_settled_charge_per_ps_fc": curved.settled,
@@ -344,7 +404,8 @@ def identification(measured, loop, whole, folder):
         f"and {plain.memory(2):+.3f} of the settled {plain.settled:.4f} fC/ps (+-{plain.spread[0]:.4f}, "
         f"{plain.spread[1]:.4f}, {plain.spread[2]:.4f} fC/ps), zero {plain.zero:.2f} ps, rms {plain.rms:.3f} fC over "
         f"{plain.count} cycles; block bench {block_gain:.4f} fC/ps, sweep {sweep_gain:.4f} fC/ps, memory "
-        f"{sweep_memory:+.3f}, zero {zero:.2f} ps")
+        f"{sweep_memory:+.3f}, zero {zero:.2f} ps at the stand-in and {measured.tank_zero * 1e12:.2f} ps at the "
+        "real tank")
     log(f"in the loop, with a square term: {curved.curvature:+.5f} fC/ps^2 (block sweep {sweep_curvature:+.5f}), "
         f"settled {curved.settled:.4f} fC/ps, memory {curved.memory(1):+.3f} and {curved.memory(2):+.3f}, "
         f"rms {curved.rms:.3f} fC")
@@ -357,14 +418,18 @@ def identification(measured, loop, whole, folder):
     kvco = identify.loop_kvco(rows)
     vctrl = float(np.mean(rows["vctrl_v"][first:]))
     figures.update({
-        "id_kvco_mhz_per_v": kvco.kvco / 1e6, "block_kvco_mhz_per_v": oscillator.kvco / 1e6,
+        "id_kvco_mhz_per_v": kvco.kvco / 1e6, "block_kvco_mhz_per_v": measured.step.kvco / 1e6,
+        "table_kvco_mhz_per_v": oscillator.kvco / 1e6, "block_kvco_lag_share": measured.step.lag_share,
+        "block_kvco_lag_ns": measured.step.lag_time * 1e9,
         "open_kvco_mhz_per_v": whole.open_gain / 1e6, "id_kvco_rms_ppm": kvco.rms,
         "id_kvco_lag_mhz_per_v": kvco.lag_kvco / 1e6, "id_kvco_lag_share": kvco.lag_share,
         "id_kvco_lag_ns": kvco.lag_time * 1e9, "id_kvco_lag_rms_ppm": kvco.lag_rms, "id_vctrl_v": vctrl,
     })
     log(f"in the loop, oscillator at band {oscillator.band} and {vctrl:.4f} V: K_VCO {kvco.kvco / 1e6:.1f} MHz/V "
         f"(rms {kvco.rms:.2f} ppm), or {kvco.lag_kvco / 1e6:.1f} MHz/V with {kvco.lag_share:.3f} of it behind "
-        f"{kvco.lag_time * 1e9:.0f} ns (rms {kvco.lag_rms:.2f} ppm); oscillator bench {oscillator.kvco / 1e6:.1f} "
+        f"{kvco.lag_time * 1e9:.0f} ns (rms {kvco.lag_rms:.2f} ppm); oscillator step {measured.step.kvco / 1e6:.1f} "
+        f"MHz/V with {measured.step.lag_share:.3f} behind {measured.step.lag_time * 1e9:.1f} ns at "
+        f"{measured.step.vctrl:.4f} V, table {oscillator.kvco / 1e6:.1f} "
         f"MHz/V, open runs {whole.open_gain / 1e6:.1f} MHz/V")
 
     # FILTER
@@ -384,7 +449,7 @@ def identification(measured, loop, whole, folder):
     # THE LOOP'S OWN STEP RESPONSE
     instants, tank = whole.release + whole.phase[:, 0], whole.phase[:, 2] * 1e-12
     errors, frequency = transistor_step(instants, tank, whole.enabled)
-    step = identify.step_fit(loop, errors, frequency, sspd.zero)
+    step = identify.step_fit(loop, errors, frequency, measured.tank_zero)
     figures.update({
         "loop_bw_mhz": loop_model.bandwidth(step.loop) / 1e6, "loop_peaking_db": loop_model.peaking_db(step.loop),
         "loop_gain_scale": step.gain, "loop_zero_shift_ps": step.zero_shift * 1e12,
@@ -397,7 +462,8 @@ def identification(measured, loop, whole, folder):
 
     record = {
         "loop": {name: getattr(loop, name) for name in loop.__dataclass_fields__},
-        "zero": sspd.zero, "frequency_error": frequency, "errors": [float(value) for value in errors],
+        "zero": sspd.zero, "model_zero": measured.tank_zero, "frequency_error": frequency,
+        "errors": [float(value) for value in errors],
         "charge_gains": [float(value) for value in plain.gains], "curvature": curved.curvature,
         "curved_gains": [float(value) for value in curved.gains], "release_error": release_error * 1e-12,
         "kvco": kvco.kvco, "lag_kvco": kvco.lag_kvco, "lag_share": kvco.lag_share, "lag_time": kvco.lag_time,
@@ -412,6 +478,9 @@ def identification(measured, loop, whole, folder):
 
 def model_figures(measured, loop):
     oscillator, sspd, network, discriminator = measured.oscillator, measured.sspd, measured.loop_filter, measured.discriminator
+    step = measured.step
+    charge, curvature, _, memory = identify.block_detector(sspd.cycles, sspd.zero, blocks.NEAR,
+                                                           pllrun.RELEASE_STEP * 1e12)
     return {
         "bw_mhz": loop_model.bandwidth(loop) / 1e6,
         "peaking_db": loop_model.peaking_db(loop),
@@ -419,7 +488,7 @@ def model_figures(measured, loop):
         "slope_mv_per_ps": sspd.slope * 1e-9,
         "gm_us": sspd.gm * 1e6,
         "pump_ratio": sspd.pump_ratio,
-        "kvco_mhz_per_v": oscillator.kvco / 1e6,
+        "kvco_mhz_per_v": step.kvco / 1e6,
         "filter_r_kohm": network.resistor / 1e3,
         "filter_c1_pf": network.c1 * 1e12,
         "filter_c2_pf": network.c2 * 1e12,
@@ -431,6 +500,20 @@ def model_figures(measured, loop):
         "band": oscillator.band,
         "vctrl_lock_v": oscillator.vlock,
         "tank_amplitude_v": oscillator.amplitude,
+        # each block's step response at the corner
+        "step_vctrl_v": step.vctrl,
+        "table_kvco_mhz_per_v": oscillator.kvco / 1e6,
+        "step_kvco_mhz_per_v": step.kvco / 1e6,
+        "step_lag_share": step.lag_share,
+        "step_lag_ns": step.lag_time * 1e9,
+        "step_fit_rms_fs": step.fit_rms * 1e15,
+        "step_tank_amplitude_v": step.tank_amplitude,
+        "tank_delay_ps": step.tank_delay * 1e12,
+        "sspd_buffer_delay_ps": sspd.buffer_delay * 1e12,
+        "model_zero_tank_ps": measured.tank_zero * 1e12,
+        "sspd_charge_per_ps_fc": charge,
+        "sspd_curvature_fc_per_ps2": curvature,
+        "sspd_memory": memory,
     }
 
 
@@ -449,19 +532,24 @@ def main(argv=None):
         measured, prepared = pllrun.parallel(
             lambda: pllrun.in_background(lambda: measure(corner, oscillator)),
             lambda: pllrun.prepare_loop(corner, tuning, presets, shift=LOOP_VCTRL_SHIFT, log=log))
+        # The oscillator's gain bends with vctrl, so its step runs where the open runs put the loop.
+        measured = measure_step(corner, measured, prepared.loop.vctrl)
     else:
         measured = measure(corner)
+        # Without the open runs, the loop's vctrl is taken as the table's less the shift that they showed.
+        measured = measure_step(corner, measured, measured.oscillator.vlock + LOOP_VCTRL_SHIFT)
     loop = linear_loop(measured)
     figures = model_figures(measured, loop)
     parameters = corner.folder / PARAMETER_FILE
     write_parameters(parameters, model_parameters(measured, corner.vdd))
+    (corner.folder / MODEL_FILE).write_text(json.dumps(model_record(measured, loop), indent=1) + "\n")
     log(f"real-number model parameters in {parameters}")
     compiled = compile_logic(corner.folder)
     # The loop's own rows need only the real-number phase step; the model bench prints the logic's figures.
     if arguments.mode == "model":
         figures.update(logic_figures(compiled, parameters))
         figures.update(settling_figures(measured, compiled, parameters))
-        figures.update(release_figures(loop, measured.sspd.zero))
+        figures.update(release_figures(loop, measured.tank_zero))
     if arguments.mode == "loop":
         if not hasattr(pllrun, "whole_loop"):
             raise RunError("bench/pllrun.py offers no whole_loop, so the transistor loop cannot run")
@@ -476,7 +564,7 @@ def main(argv=None):
             figures["agreement_pct"] = real_number
         figures["release_offset_ppm"] = frequency / 3.2e9 * 1e6
         final, _, drift = predicted
-        figures["linear_from_zero_ps"] = final - sspd.zero * 1e12
+        figures["linear_from_zero_ps"] = final - measured.tank_zero * 1e12
         figures["linear_drift_ppm"] = drift
         figures.update(identification(measured, loop, whole, corner.folder))
     figures["blocks_cpu_s"] = measured.cpu

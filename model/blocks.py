@@ -302,7 +302,7 @@ class Sspd:
     swing: float                # V, where the held voltage's ramp through the zero clips
     range_early: float          # s of tank phase from the zero back to the unstable point
     range_late: float           # s of tank phase from the zero on to the unstable point
-    buffer_delay: float         # s, tank crossing to sampler buffer crossing, away from the sampling edge
+    buffer_delay: float         # s, tank crossing to sampler buffer crossing in the fine sweep's track phases
     sample_delay: float         # s, ref_in rising to sample_clock falling, both through vdd/2
     replica_delay: float        # s, ref_in rising to pfd_reference rising
     cycles: list                # one record a sampling instant, both sweeps
@@ -365,6 +365,17 @@ def offset_pwl(instants, errors, start, shift=0.0):
     return "voffset offset 0 pwl(" + " ".join(f"{t:.6e} {v * 1e9:.9g}" for t, v in points) + ")", value
 
 
+TRACK_WINDOW = (-3e-9, -1e-9)           # tank crossings this long before a sampling instant, in its
+                                        # track phase and clear of the sampler's kick
+
+
+def track_delays(tank, buffer, instant):
+    """Tank crossing to the next sampler buffer crossing, for each tank crossing in the track phase
+    before instant."""
+    away = tank[(tank > instant + TRACK_WINDOW[0]) & (tank < instant + TRACK_WINDOW[1])]
+    return [float(buffer[buffer > edge][0] - edge) for edge in away if np.any(buffer > edge)]
+
+
 def sspd_cycles(columns, vdd):
     """Per sampling instant: the tank and buffer errors, the held voltage and the pump's charge, flat
     current and current waveform."""
@@ -379,8 +390,7 @@ def sspd_cycles(columns, vdd):
         if instant + 0.9 * REFERENCE_PERIOD > time[-1]:
             break
         crossing = float(nearest(tank, np.array([instant]))[0])
-        away = tank[(tank < instant - 1e-9) & (tank > instant - 3e-9)]
-        delays = [buffer[buffer > edge][0] - edge for edge in away] or [np.nan]
+        delays = track_delays(tank, buffer, instant) or [np.nan]
         start, stop = instant - 0.1 * REFERENCE_PERIOD, instant + 0.9 * REFERENCE_PERIOD
         records.append({
             "instant": float(instant),
@@ -513,7 +523,7 @@ def sspd(corner, amplitude, vlock, guess=-30e-12, preset=None):
     cpu += run.cpu
     if len(fine) != len(targets):
         raise RunError(f"the fine sweep shows {len(fine)} sampling instants for {len(targets)} steps")
-    records = coarse + fine
+    records, fine_records = coarse + fine, fine
     fine = [fine[1 + DWELL * (point + 1)] for point in range(len(FINE))]
 
     # FITS NEAR THE ZERO
@@ -554,7 +564,7 @@ def sspd(corner, amplitude, vlock, guess=-30e-12, preset=None):
         zero=float(zero), zero_buffer=zero_buffer, slope=-slope, gm=-gm, pump_ratio=width / REFERENCE_PERIOD,
         pump_delay=begin, swing=ramp_limit(-slope, max(abs(r["held"]) for r in coarse)),
         range_early=float(VCO_PERIOD - late), range_late=float(late),
-        buffer_delay=float(np.nanmedian([r["buffer_delay"] for r in records])),
+        buffer_delay=float(np.nanmedian([r["buffer_delay"] for r in fine_records])),
         sample_delay=float(np.mean(nearest(falls, reference + 0.1e-9) - reference)),
         replica_delay=float(np.mean(nearest(replica, reference + 0.3e-9) - reference)),
         cycles=records, cpu=cpu)
@@ -745,6 +755,120 @@ def oscillator_fit(at_mid, curves, amplitudes, controls, vdd, target=3.2e9):
     vlock = float(min(roots, key=lambda root: abs(root - vdd / 2)))
     kvco = float(-0.5 * target ** 3 * shape.deriv()(vlock))
     return table, band, vlock, kvco, float(np.interp(vlock, controls, between(band, amplitudes)))
+
+
+# OSCILLATOR STEP
+
+STEP_VCTRL = 10e-3                      # V, small against the 150 mV between the table's points
+STEP_TIME = 16e-9                       # after the kick; the tank has reached most of its swing
+STEP_STOP = 40e-9
+STEP_SETTLE = 1e-9                      # left out after the step, while the feed charges vctrl
+STEP_LAG_TIMES = np.geomspace(0.5e-9, 50e-9, 81)
+
+
+@dataclass
+class OscillatorStep:
+    vctrl: float                # V before the step, at the oscillator bench's lock band
+    kvco: float                 # Hz/V, the settled frequency step over the vctrl step
+    lag_share: float            # of kvco that comes through a first-order lag
+    lag_time: float             # s
+    fit_rms: float              # s of crossing time
+    tank_delay: float           # s, tank crossing to sampler buffer crossing in the track phase
+    tank_amplitude: float       # V a side, the tank's fundamental at the end of the run
+    cpu: float
+
+
+def step_fit(twin, stepped, step_time, step):
+    """K_VCO and its lag from the rising tank crossings of a run stepped by step (V) at step_time and
+    of its twin without the step.
+
+    The stepped run's crossings lead the twin's by the integral of the frequency step over the
+    frequency, so a settled gain K with a share s behind a lag of time constant tau gives
+    lead(t) = (K step / f) (t - t0 - delay - s tau (1 - exp(-(t - t0) / tau))).
+    """
+    twin, stepped = np.asarray(twin, float), np.asarray(stepped, float)
+    count = min(len(twin), len(stepped))
+    if count < 40:
+        raise RunError(f"the oscillator step runs show {count} tank crossings")
+    twin, stepped = twin[:count], stepped[:count]
+    lead = twin - stepped
+    if np.max(np.abs(lead)) > VCO_PERIOD / 4:
+        raise RunError("the stepped run's crossings moved more than a quarter period from the twin's")
+    if np.max(np.abs(lead[twin < step_time])) > 1e-15:
+        raise RunError("the oscillator step runs differ before the step, so they are not twins")
+    used = twin > step_time + STEP_SETTLE
+    if np.count_nonzero(used) < 30:
+        raise RunError("too few tank crossings after the step to fit its response")
+    since, lead = twin[used] - step_time, lead[used]
+    frequency = 1 / float(np.polyfit(np.arange(np.count_nonzero(used)), twin[used], 1)[0])
+
+    best = None
+    for time in STEP_LAG_TIMES:
+        design = np.column_stack([since, np.ones_like(since), 1 - np.exp(-since / time)])
+        found, *_ = np.linalg.lstsq(design, lead, rcond=None)
+        error = float(np.sqrt(np.mean((lead - design @ found) ** 2)))
+        if best is None or error < best[0]:
+            best = (error, found, time)
+    error, (rate, _, deficit), time = best
+    if rate * step <= 0:
+        raise RunError(f"a vctrl step of {step * 1e3:+.1f} mV moved the oscillator the wrong way")
+    share = -deficit / (rate * time)
+    if not -0.5 < share < 0.9:
+        raise RunError(f"the oscillator step puts {share:.2f} of its gain behind a lag, which no first-order "
+                       "lag describes")
+    return rate * frequency / step, float(share), float(time), error
+
+
+def tank_figures(columns, vdd, after):
+    """Tank-to-buffer delay in the track phase and the tank's fundamental a side, from the sampling
+    instants after `after` on."""
+    time, tank = columns["time"], columns["tank"]
+    rising = wrdata.crossings(time, tank, 0.0, rising=True)
+    buffer = wrdata.crossings(time, columns["buffer"], 0.0, rising=True)
+    instants = wrdata.crossings(time, columns["v(sample_clock)"], vdd / 2, rising=False)
+    delays = [delay for instant in instants[instants > after] for delay in track_delays(rising, buffer, instant)]
+    if len(delays) < 8:
+        raise RunError(f"the oscillator step run shows {len(delays)} tank crossings in track phases")
+    last = rising[rising > time[-1] - 8e-9]
+    if len(last) < 8:
+        raise RunError("the oscillator step run ends with too few tank crossings for its swing")
+    period = float(np.polyfit(np.arange(len(last)), last, 1)[0])
+    inside = (time >= last[0]) & (time <= last[-1])
+    angle = 2 * np.pi * (time[inside] - last[0]) / period
+    fundamental = 2 * np.trapezoid(tank[inside] * np.exp(-1j * angle), time[inside]) / (last[-1] - last[0])
+    return float(np.median(delays)), float(abs(fundamental) / 2)
+
+
+def oscillator_step(corner, band, vctrl, preroll):
+    """The oscillator with its loads, and the SSPD behind its sampler buffer as in the loop, at band and
+    vctrl from the pre-roll's state: a run with a STEP_VCTRL step at STEP_TIME and its twin without it.
+    The twin also gives the tank-to-buffer delay from the real tank."""
+    vdd = corner.vdd
+    lines = initial_conditions(preset_oscillator(preroll))
+    runs = {}
+    for name, step in (("oscillator_twin", 0.0), ("oscillator_step", STEP_VCTRL)):
+        parameters = {"vtest": vctrl, "step": step, "step_time": STEP_TIME, "stop": STEP_STOP,
+                      **{f"band{bit}": vdd * (band >> bit & 1) for bit in range(4)}}
+        run = simulate(corner, "oscillator_step", parameters, lines, coil=True, tag=name)
+        waves = run.folder / f"{name}_waves.txt"
+        if not (run.folder / "oscillator_step_waves.txt").is_file():
+            raise RunError(f"{name} wrote no waveforms")
+        (run.folder / "oscillator_step_waves.txt").replace(waves)
+        runs[name] = (read_columns(waves, ["time", "tank", "buffer", "v(sample_clock)"]), run.cpu)
+    (twin, twin_cpu), (stepped, step_cpu) = runs["oscillator_twin"], runs["oscillator_step"]
+    crossings = [wrdata.crossings(columns["time"], columns["tank"], 0.0, rising=True) for columns in (twin, stepped)]
+    kvco, share, time, error = step_fit(*crossings, STEP_TIME, STEP_VCTRL)
+    delay, amplitude = tank_figures(twin, vdd, STEP_TIME - 5e-9)
+    return OscillatorStep(vctrl, float(kvco), share, time, error, delay, amplitude, twin_cpu + step_cpu)
+
+
+def preset_oscillator(state):
+    """The nets of the oscillator pre-roll's state, which the step deck holds under the same names."""
+    found = {name: value for name, value in state.items()
+             if name in OSCILLATOR_NETS or name.split(".")[0] in OSCILLATOR_INSTANCES}
+    if not any(name.startswith("xvco.") for name in found):
+        raise RunError("the oscillator's pre-roll state holds no net of vco_core")
+    return found
 
 
 # DIVIDER CHAIN

@@ -7,7 +7,8 @@ from scipy import linalg, optimize
 # pump pulse, so one period is a matrix exponential and the loop is a third-order discrete-time system.
 # This keeps the pump's hold, its delay after the sampling instant and the C2 pole without the
 # approximations of a continuous-time loop, and its step response is read at the same instants as the
-# transistor loop's sampled phase.
+# transistor loop's sampled phase. Part of the oscillator's gain can act through a first-order lag, as
+# its vctrl step shows, which adds a fourth state.
 
 
 @dataclass(frozen=True)
@@ -21,6 +22,8 @@ class Loop:
     kvco: float                     # Hz/V at the locking band, at 3.2 GHz
     pump_delay: float = 0.0         # pump turn-on after the sampling instant, s
     leak: float = 0.0               # conductance from vctrl to ground, S
+    lag_share: float = 0.0          # of kvco that acts through the lag
+    lag_time: float = 5e-9          # s
     vco_frequency: float = 3.2e9
     reference_period: float = 10e-9
 
@@ -32,6 +35,8 @@ class Loop:
                 raise ValueError(f"{name} is {value!r}, it must be positive")
         if not 0 <= self.leak < np.inf:
             raise ValueError(f"leak is {self.leak!r}, it must be zero or positive")
+        if not -1 < self.lag_share < 1 or not 0 < self.lag_time < np.inf:
+            raise ValueError(f"a lag of {self.lag_share!r} behind {self.lag_time!r} s is no lag of the oscillator")
         if self.pump_delay < 0 or self.pump_delay + self.pump_time > self.reference_period:
             raise ValueError("the pump pulse must fall inside one reference period")
 
@@ -74,34 +79,42 @@ def pole_frequency(loop):
 
 def continuous_open_loop(loop, frequency):
     """Open-loop gain in the continuous-time approximation: the sampler as 1/T_ref, the pump pulse as a
-    hold of width T_p after its delay, the filter and the oscillator's integrator."""
+    hold of width T_p after its delay, the filter and the oscillator's integrator with its lag."""
     s = 2j * np.pi * np.asarray(frequency, float)
     hold = (1 - np.exp(-s * loop.pump_time)) / (s * loop.reference_period) * np.exp(-s * loop.pump_delay)
-    return pump_current_gain(loop) * hold * filter_impedance(loop, s) * 2 * np.pi * loop.kvco / s
+    tuning = 1 - loop.lag_share + loop.lag_share / (1 + s * loop.lag_time)
+    return pump_current_gain(loop) * hold * filter_impedance(loop, s) * 2 * np.pi * loop.kvco * tuning / s
 
 
 # ONE REFERENCE PERIOD
 
+STATES = 4
+PHASE = 2
+
+
 def continuous_system(loop):
-    """State [v_C1, vctrl, oscillator phase in rad], driven by the pump current into vctrl."""
+    """State [v_C1, vctrl, oscillator phase in rad, lagging vctrl], driven by the pump current into
+    vctrl."""
     r, c1, c2 = loop.resistor, loop.c1, loop.c2
+    gain = 2 * np.pi * loop.kvco
     dynamics = np.array([
-        [-1 / (r * c1), 1 / (r * c1), 0.0],
-        [1 / (r * c2), -1 / (r * c2) - loop.leak / c2, 0.0],
-        [0.0, 2 * np.pi * loop.kvco, 0.0],
+        [-1 / (r * c1), 1 / (r * c1), 0.0, 0.0],
+        [1 / (r * c2), -1 / (r * c2) - loop.leak / c2, 0.0, 0.0],
+        [0.0, gain * (1 - loop.lag_share), 0.0, gain * loop.lag_share],
+        [0.0, 1 / loop.lag_time, 0.0, -1 / loop.lag_time],
     ])
-    drive = np.array([0.0, 1 / c2, 0.0])
+    drive = np.array([0.0, 1 / c2, 0.0, 0.0])
     return dynamics, drive
 
 
 def period_map(loop):
     """x[n+1] = A x[n] + B u[n] over one reference period, u being the pump current while it is on."""
     dynamics, drive = continuous_system(loop)
-    augmented = np.zeros((4, 4))
-    augmented[:3, :3] = dynamics
-    augmented[:3, 3] = drive
+    augmented = np.zeros((STATES + 1, STATES + 1))
+    augmented[:STATES, :STATES] = dynamics
+    augmented[:STATES, STATES] = drive
     during = linalg.expm(augmented * loop.pump_time)
-    pulse = during[:3, 3]
+    pulse = during[:STATES, STATES]
     after = linalg.expm(dynamics * (loop.reference_period - loop.pump_delay - loop.pump_time))
     period = linalg.expm(dynamics * loop.reference_period)
     return period, after @ pulse
@@ -111,7 +124,8 @@ def closed_map(loop):
     """Closed loop over one period with the reference phase as input: x[n+1] = A x[n] + B phi_ref[n]."""
     period, pulse = period_map(loop)
     gain = pump_current_gain(loop)
-    output = np.array([0.0, 0.0, 1.0])
+    output = np.zeros(STATES)
+    output[PHASE] = 1.0
     return period - gain * np.outer(pulse, output), gain * pulse, output
 
 
@@ -121,7 +135,7 @@ def closed_loop(loop, frequency):
     """Oscillator phase over reference phase at the sampling instants, at each frequency."""
     feedback, drive, output = closed_map(loop)
     z = np.exp(2j * np.pi * np.atleast_1d(np.asarray(frequency, float)) * loop.reference_period)
-    response = [output @ np.linalg.solve(point * np.eye(3) - feedback, drive) for point in z]
+    response = [output @ np.linalg.solve(point * np.eye(STATES) - feedback, drive) for point in z]
     return np.array(response)
 
 
@@ -178,7 +192,7 @@ def phase_step(loop, cycles, error, frequency_error=0.0, zero=0.0):
     """
     feedback, _, output = closed_map(loop)
     excess = frequency_error / loop.kvco
-    state = np.array([excess, excess, -(error - zero) * loop.vco_omega])
+    state = np.array([excess, excess, -(error - zero) * loop.vco_omega, excess])
     errors = np.empty(cycles)
     for index in range(cycles):
         errors[index] = zero - (output @ state) / loop.vco_omega

@@ -25,6 +25,12 @@ module vco_core_model
 
     real    vdd;
     real    startup_time;
+    real    lag_share;
+    real    lag_time;
+    real    steady;                 // V, the vctrl in use since the last retune
+    real    lagging;                // V, vctrl through the first-order lag
+    int     band_in_use = 0;        // since the last retune
+    real    retuned = 0.0;          // Hz, the frequency that the last retune set
     int     points;
     real    table_vctrl [MAXIMUM_POINTS];
     real    table_frequency [16][MAXIMUM_POINTS];
@@ -41,9 +47,15 @@ module vco_core_model
         phase_time = 0.0;
         frequency = 0.0;
         half_cycles = 0;
+        steady = 0.0;
+        lagging = 0.0;
         wait (parameters_ready);
         vdd = model_parameter("vdd");
         startup_time = model_parameter("vco_startup_time");
+        lag_share = model_parameter("vco_lag_share");
+        lag_time = model_parameter("vco_lag_time");
+        if (lag_share <= -1.0 || lag_share >= 1.0 || lag_time <= 0.0)
+            report("vco_lag_share must lie between -1 and 1 and vco_lag_time must be positive");
         points = $rtoi(model_parameter("vco_points"));
         if (points < 2 || points > MAXIMUM_POINTS) begin
             report($sformatf("vco_points is %0d, 2 to %0d are allowed", points, MAXIMUM_POINTS));
@@ -83,19 +95,38 @@ module vco_core_model
     endfunction
 
     // PHASE
-    // The phase is integrated exactly over every interval of constant frequency, and the frequency
-    // is taken afresh at each change of vctrl, band or bias.
+    // The tuning voltage is vctrl with vco_lag_share of it through a first-order lag of vco_lag_time,
+    // as the oscillator's vctrl step shows. Over every interval since the last retune vctrl is constant,
+    // so the lagging part decays exponentially towards it, and within one segment of the table the phase
+    // gains the frequency at the interval's mean tuning voltage times its length. The frequency output
+    // is taken afresh only at each change of vctrl, band or bias, because retuning it at every half
+    // cycle doubled the logic bench's time for a few femtoseconds. It is integrated as it stands, so
+    // that a testbench can force it, and the lag adds its move since the last retune.
     task automatic advance();
         real time_now = now_seconds();
-        phase = phase + frequency * (time_now - phase_time);
+        real interval = time_now - phase_time;
+        real fading;
+        if (interval > 0.0 && lag_time > 0.0) begin
+            fading = $exp(-interval / lag_time);
+            phase = phase + frequency * interval;
+            if (frequency > 0.0)
+                phase = phase + interval * (tuned(band_in_use, steady + lag_share * (lagging - steady) * lag_time
+                                                                / interval * (1.0 - fading)) - retuned);
+            lagging = steady + (lagging - steady) * fading;
+        end else begin
+            phase = phase + frequency * interval;
+        end
         phase_time = time_now;
     endtask
 
     task automatic retune();
         advance();
+        steady = vctrl;
         // An unknown band keeps the last frequency, and its own check reports it.
-        if (!running) frequency = 0.0;
-        else if (!$isunknown(band)) frequency = tuned(band, vctrl);
+        if (!$isunknown(band)) band_in_use = band;
+        if (!running) retuned = 0.0;
+        else if (!$isunknown(band)) retuned = tuned(band_in_use, steady + lag_share * (lagging - steady));
+        frequency = retuned;
     endtask
 
     // Each excursion of vctrl is reported once, where it starts.
@@ -131,6 +162,8 @@ module vco_core_model
                 #(startup_time * 1e12);
                 if (count == start_count && ready === 1'b1) begin
                     advance();
+                    steady = vctrl;
+                    lagging = vctrl;
                     phase = $ceil(phase);
                     half_cycles = 2 * $rtoi(phase);
                     clock = 1'b1;

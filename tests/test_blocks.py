@@ -489,3 +489,73 @@ def test_a_divider_that_does_not_run_fails():
                "v(divided)": flat, **{f"v(state{bit})": flat for bit in range(4)}}
     with pytest.raises(RunError):
         blocks.divider_delays(columns, VDD)
+
+
+# OSCILLATOR STEP
+
+def stepped_crossings(kvco, share, lag, step=10e-3, step_time=16e-9, stop=40e-9, feed=0.3e-9):
+    """Rising crossings of a twin at 3.2 GHz and of its copy whose frequency steps by kvco x step at
+    step_time, share of it through a first-order lag."""
+    twin = np.arange(1, int(stop * VCO)) / VCO
+    since = np.clip(twin - step_time, 0, None)
+    lead = kvco * step / VCO * (np.clip(since - feed, 0, None) - share * lag * (1 - np.exp(-since / lag)))
+    return twin, twin - lead
+
+
+@pytest.mark.parametrize("kvco, share, lag", [(123e6, 0.10, 6e-9), (158e6, 0.0, 5e-9), (90e6, 0.25, 3e-9)])
+def test_the_step_fit_finds_the_gain_and_its_lag(kvco, share, lag):
+    found, found_share, found_lag, rms = blocks.step_fit(*stepped_crossings(kvco, share, lag), 16e-9, 10e-3)
+    assert found == pytest.approx(kvco, rel=2e-3)
+    assert found_share == pytest.approx(share, abs=0.01)
+    if share:
+        assert found_lag == pytest.approx(lag, rel=0.1)
+    assert rms < 5e-15
+
+
+def test_a_step_that_slows_the_oscillator_fails():
+    twin, stepped = stepped_crossings(120e6, 0.1, 6e-9)
+    with pytest.raises(RunError):
+        blocks.step_fit(twin, 2 * twin - stepped, 16e-9, 10e-3)
+
+
+def test_runs_that_differ_before_the_step_are_no_twins():
+    twin, stepped = stepped_crossings(120e6, 0.1, 6e-9)
+    with pytest.raises(RunError):
+        blocks.step_fit(twin, stepped + 1e-13, 16e-9, 10e-3)
+
+
+def test_too_few_crossings_after_the_step_fail():
+    twin, stepped = stepped_crossings(120e6, 0.1, 6e-9, stop=17e-9)
+    with pytest.raises(RunError):
+        blocks.step_fit(twin, stepped, 16e-9, 10e-3)
+
+
+def track_waves(delay, amplitude, vdd=VDD, stop=40e-9):
+    time = np.arange(0, stop, 2e-12)
+    tank = 2 * amplitude * np.sin(2 * np.pi * VCO * time) + 0.05 * amplitude * np.sin(6 * np.pi * VCO * time)
+    holding = ((time - 2.2e-9) % REFERENCE) < REFERENCE / 2
+    # the buffer runs 3 ps slower while the sampler holds, which the track phase must not see
+    buffer = np.tanh(4 * np.sin(2 * np.pi * VCO * (time - delay - 3e-12 * holding)))
+    clock = np.where(holding, 0.0, vdd)
+    return {"time": time, "tank": tank, "buffer": buffer, "v(sample_clock)": clock}
+
+
+@pytest.mark.parametrize("delay, amplitude", [(102e-12, 0.42), (66e-12, 0.33)])
+def test_the_tank_delay_and_swing_are_read_in_the_track_phase(delay, amplitude):
+    found_delay, found_amplitude = blocks.tank_figures(track_waves(delay, amplitude), VDD, 11e-9)
+    assert found_delay == pytest.approx(delay, abs=0.05e-12)
+    assert found_amplitude == pytest.approx(amplitude, rel=2e-3)
+
+
+def test_a_step_run_without_sampling_instants_fails():
+    waves = track_waves(100e-12, 0.4)
+    waves["v(sample_clock)"] = np.full_like(waves["time"], VDD)
+    with pytest.raises(RunError):
+        blocks.tank_figures(waves, VDD, 11e-9)
+
+
+def test_the_oscillator_preset_needs_the_core():
+    assert blocks.preset_oscillator({"xvco.var_b_p": 1.1, "xsb.gate_bias": 0.9, "xlf.zero": 0.6, "vmid": 0.6}) == {
+        "xvco.var_b_p": 1.1, "xsb.gate_bias": 0.9, "vmid": 0.6}
+    with pytest.raises(RunError):
+        blocks.preset_oscillator({"xsb.gate_bias": 0.9})

@@ -99,3 +99,51 @@ def test_a_missing_or_mismatched_run_folder_fails(tmp_path):
     (tmp_path / "identification.json").write_text('{"loop": {}}')
     with pytest.raises(identify.IdentifyError):
         inloop_terms.load(tmp_path)
+
+
+def write_model(folder, **changes):
+    record = {"loop": asdict(replace(TYPICAL, kvco=130e6, lag_share=0.1, lag_time=7e-9)), "deck_zero": ZERO,
+              "model_zero": ZERO - 4e-12, "deck_buffer_delay": 98e-12, "tank_delay": 102e-12, "table_kvco": 114.8e6,
+              "band": 8, "table_row": [3.17e9, 3.2e9, 3.23e9], **changes}
+    (folder / "model_loop.json").write_text(json.dumps(record))
+
+
+def test_the_model_terms_start_from_the_table_and_end_at_the_model(tmp_path):
+    track = ZERO + np.linspace(20e-12, 0, 60)
+    write_run(tmp_path, track[17:], track[:-1])
+    write_model(tmp_path)
+    run = inloop_terms.load(tmp_path)
+    record = inloop_terms.load_model(tmp_path)
+    found = {variant.name: variant for variant in inloop_terms.model_variants(run, record)}
+    start = run.track[run.enabled]
+    first = found["table K_VCO, deck zero"]
+    assert first.errors == pytest.approx(loop_model.phase_step(TYPICAL, len(first.errors), start, 0.0, ZERO), abs=1e-18)
+    moved = found["+ zero at the real tank"].errors
+    assert moved[-1] - first.errors[-1] == pytest.approx(-4e-12, abs=0.3e-12)
+    assert found["+ its lag (the new model)"].loop == record["loop"]
+
+
+def test_the_real_number_terms_undo_the_step_and_its_table(tmp_path):
+    write_model(tmp_path)
+    record = inloop_terms.load_model(tmp_path)
+    values = {**parameters(), "sampler_buffer_delay": 102e-12, "vco_lag_share": 0.1, "vco_lag_time": 7e-9}
+    found = dict(inloop_terms.real_number_model_variants(values, record))
+    before = found["table K_VCO, deck zero"]
+    assert before["sampler_buffer_delay"] == 98e-12 and before["vco_lag_share"] == 0.0
+    assert before["vco_frequency_8_2"] == 3.23e9 and before["vco_frequency_7_2"] == values["vco_frequency_7_2"]
+    assert found["+ zero at the real tank"]["sampler_buffer_delay"] == 102e-12
+    assert found["+ its lag (the new model)"] == values
+
+
+def test_a_missing_or_broken_model_record_fails(tmp_path):
+    with pytest.raises(identify.IdentifyError):
+        inloop_terms.load_model(tmp_path)
+    write_model(tmp_path)
+    record = json.loads((tmp_path / "model_loop.json").read_text())
+    del record["tank_delay"]
+    (tmp_path / "model_loop.json").write_text(json.dumps(record))
+    with pytest.raises(identify.IdentifyError):
+        inloop_terms.load_model(tmp_path)
+    write_model(tmp_path, loop={"slope": -1})
+    with pytest.raises(identify.IdentifyError):
+        inloop_terms.load_model(tmp_path)

@@ -176,3 +176,39 @@ def test_an_unstable_loop_has_no_bandwidth():
         loop_model.bandwidth(unstable)
     with pytest.raises(ValueError):
         loop_model.peaking_db(unstable)
+
+
+# OSCILLATOR LAG
+
+def test_a_lag_that_is_over_at_once_is_no_lag():
+    quick = replace(PLAN, lag_share=0.4, lag_time=1e-15)
+    assert loop_model.bandwidth(quick) == pytest.approx(loop_model.bandwidth(PLAN), rel=1e-6)
+    assert loop_model.phase_step(quick, 60, 20e-12) == pytest.approx(loop_model.phase_step(PLAN, 60, 20e-12), abs=1e-18)
+
+
+def test_a_lag_far_slower_than_the_loop_takes_its_share_of_the_gain():
+    slow = replace(PLAN, lag_share=0.3, lag_time=1.0)
+    reduced = replace(PLAN, kvco=0.7 * PLAN.kvco)
+    assert loop_model.bandwidth(slow) == pytest.approx(loop_model.bandwidth(reduced), rel=1e-3)
+
+
+@pytest.mark.parametrize("share", [0.1, -0.1])
+def test_a_lag_slows_the_first_cycles_and_a_negative_share_speeds_them(share):
+    plain = loop_model.phase_step(PLAN, 30, 20e-12)
+    lagged = loop_model.phase_step(replace(PLAN, lag_share=share, lag_time=8e-9), 30, 20e-12)
+    assert plain[0] == lagged[0]
+    assert np.sign(lagged[3] - plain[3]) == np.sign(share)
+
+
+def test_the_lag_in_continuous_time_agrees_with_the_sampled_loop():
+    loop = replace(PLAN, lag_share=0.2, lag_time=20e-9)
+    grid = np.geomspace(1e4, 2e5, 20)
+    open_loop = loop_model.continuous_open_loop(loop, grid)
+    closed = open_loop / (1 + open_loop)
+    assert np.abs(loop_model.closed_loop(loop, grid)) == pytest.approx(np.abs(closed), rel=2e-3)
+
+
+@pytest.mark.parametrize("share, time", [(1.0, 5e-9), (0.1, 0.0), (-1.2, 5e-9)])
+def test_a_lag_beyond_the_oscillator_is_refused(share, time):
+    with pytest.raises(ValueError):
+        replace(PLAN, lag_share=share, lag_time=time)

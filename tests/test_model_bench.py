@@ -154,7 +154,8 @@ def measured_blocks():
                                 stage_delays=[270e-12, 250e-12, 260e-12, 280e-12],
                                 retime_delay=260e-12, cpu=1.0),
         sspd=SimpleNamespace(slope=9.2e9, swing=0.4, zero=-37e-12, buffer_delay=18e-12, gm=7.2e-6,
-                             pump_ratio=0.54, sample_delay=190e-12, replica_delay=645e-12, cpu=1.0))
+                             pump_ratio=0.54, pump_delay=0.1e-9, sample_delay=190e-12, replica_delay=645e-12, cpu=1.0),
+        step=SimpleNamespace(vctrl=0.6, kvco=150e6, lag_share=0.1, lag_time=7e-9, tank_delay=22e-12, cpu=1.0))
 
 
 def test_every_name_that_the_real_number_models_read_is_written():
@@ -175,3 +176,44 @@ def test_the_sspd_offset_is_taken_at_the_buffer_output():
     assert written["sspd_offset"] == pytest.approx(-37e-12 + 18e-12)
     assert written["sspd_pulse_width"] == pytest.approx(5.4e-9)
     assert written["helper_current"] == pytest.approx(102e-6)
+
+
+# THE OSCILLATOR STEP'S TERMS
+
+def test_the_zero_is_moved_to_the_real_tank_by_the_delay_difference():
+    measured = measured_blocks()
+    # the SSPD deck's zero at its stand-in, plus the stand-in's delay, less the real tank's
+    assert measured.tank_zero == pytest.approx(-37e-12 + 18e-12 - 22e-12)
+    measured.step.tank_delay = 14e-12
+    assert measured.tank_zero == pytest.approx(-33e-12)
+
+
+def test_the_real_number_models_take_the_real_tank_delay_and_the_lag():
+    written = bench.model_parameters(measured_blocks(), 1.2)
+    assert written["sampler_buffer_delay"] == pytest.approx(22e-12)
+    assert written["sspd_offset"] - written["sampler_buffer_delay"] == pytest.approx(-41e-12)
+    assert (written["vco_lag_share"], written["vco_lag_time"]) == (0.1, 7e-9)
+
+
+def test_the_lock_band_takes_the_step_gain_where_it_runs_at_3_2_ghz():
+    measured = measured_blocks()
+    measured.oscillator.table[8] = 3.14e9 + 100e6 * np.array(measured.oscillator.controls)
+    oscillator = measured.model_oscillator
+    lock = bench.control_for(oscillator, 8, 3.2e9)
+    assert lock == pytest.approx(0.6)
+    slope = (bench.control_for(oscillator, 8, 3.2e9 + 1.5e6) - bench.control_for(oscillator, 8, 3.2e9 - 1.5e6)) / 3e6
+    assert 1 / slope == pytest.approx(150e6)
+    assert oscillator.table[7] == pytest.approx(measured.oscillator.table[7])
+    assert measured.oscillator.table[8, 2] == pytest.approx(3.2e9)
+
+
+def test_a_row_or_gain_that_falls_is_refused():
+    with pytest.raises(RunError):
+        bench.scaled_row([0.3, 0.6, 0.9], [3.3e9, 3.2e9, 3.1e9], 120e6)
+    with pytest.raises(RunError):
+        bench.scaled_row([0.3, 0.6, 0.9], [3.1e9, 3.2e9, 3.3e9], -120e6)
+
+
+def test_the_linear_loop_takes_the_step_gain_and_lag():
+    loop = bench.linear_loop(measured_blocks())
+    assert (loop.kvco, loop.lag_share, loop.lag_time) == (150e6, 0.1, 7e-9)

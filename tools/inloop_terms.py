@@ -7,7 +7,6 @@ from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
-from scipy import linalg
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
@@ -64,20 +63,7 @@ def load(folder):
 def maps(loop, lag_share=0.0, lag_time=50e-9):
     """Period map and unit pump pulse of the loop_model loop with part of the oscillator's control behind a
     first-order lag: state [v_C1, vctrl, phase in rad, lagging vctrl]."""
-    r, c1, c2 = loop.resistor, loop.c1, loop.c2
-    gain = 2 * np.pi * loop.kvco
-    dynamics = np.array([
-        [-1 / (r * c1), 1 / (r * c1), 0.0, 0.0],
-        [1 / (r * c2), -1 / (r * c2) - loop.leak / c2, 0.0, 0.0],
-        [0.0, gain * (1 - lag_share), 0.0, gain * lag_share],
-        [0.0, 1 / lag_time, 0.0, -1 / lag_time],
-    ])
-    augmented = np.zeros((5, 5))
-    augmented[:4, :4] = dynamics
-    augmented[1, 4] = 1 / c2
-    during = linalg.expm(augmented * loop.pump_time)
-    after = linalg.expm(dynamics * (loop.reference_period - loop.pump_delay - loop.pump_time))
-    return linalg.expm(dynamics * loop.reference_period), after @ during[:4, 4]
+    return loop_model.period_map(replace(loop, lag_share=lag_share, lag_time=lag_time))
 
 
 def simulate(loop, cycles, error, frequency_error, zero, charge=None, lag_share=0.0, lag_time=50e-9):
@@ -87,7 +73,9 @@ def simulate(loop, cycles, error, frequency_error, zero, charge=None, lag_share=
     if charge is None:
         gain = loop.slope * loop.gm * loop.pump_time
         charge = lambda now, before, earlier: gain * (now - zero)     # noqa: E731
-    period, pulse = maps(loop, lag_share, lag_time)
+    if lag_share:
+        loop = replace(loop, lag_share=lag_share, lag_time=lag_time)
+    period, pulse = loop_model.period_map(loop)
     excess = frequency_error / loop.kvco
     state = np.array([excess, excess, -(error - zero) * loop.vco_omega, excess])
     errors = np.empty(cycles)
@@ -154,6 +142,62 @@ def variants(run):
                          lambda now, before, earlier: (taps(curved.gains, curved.constant)(now, before, earlier)
                                                        + square * (now - zero) ** 2),
                          lag_share=kvco.lag_share, lag_time=kvco.lag_time)),
+    ]
+
+
+# THE MODEL BENCH'S TERMS ONE AT A TIME
+
+MODEL_KEYS = ("loop", "deck_zero", "model_zero", "deck_buffer_delay", "tank_delay", "table_kvco", "band", "table_row")
+
+
+def load_model(folder):
+    """The model bench's record of its loop and terms, from its run folder."""
+    path = Path(folder) / bench.MODEL_FILE
+    try:
+        record = json.loads(path.read_text())
+    except (OSError, ValueError) as failure:
+        raise IdentifyError(f"cannot read {path}: {failure}") from None
+    missing = [key for key in MODEL_KEYS if key not in record]
+    if missing:
+        raise IdentifyError(f"{path} holds no {', '.join(missing)}")
+    try:
+        record["loop"] = loop_model.Loop(**record["loop"])
+    except (TypeError, ValueError) as failure:
+        raise IdentifyError(f"the model's loop is not a loop: {failure}") from None
+    return record
+
+
+def model_variants(run, record):
+    """The model bench's linear loop as it was before the oscillator step, then with each of the step's
+    terms added, then whole, each against the run."""
+    loop, errors = record["loop"], run.track[run.enabled:]
+    count, start, frequency = len(errors), errors[0], run.frequency_error
+    before = replace(loop, kvco=record["table_kvco"], lag_share=0.0)
+    stages = [
+        ("table K_VCO, deck zero", before, record["deck_zero"]),
+        ("+ zero at the real tank", before, record["model_zero"]),
+        ("+ K_VCO from the step", replace(before, kvco=loop.kvco), record["model_zero"]),
+        ("+ its lag (the new model)", loop, record["model_zero"]),
+        ("K_VCO from the step alone", replace(before, kvco=loop.kvco), record["deck_zero"]),
+        ("lag alone", replace(loop, kvco=record["table_kvco"]), record["deck_zero"]),
+    ]
+    return [Variant(name, loop_model.phase_step(changed, count, start, frequency, at), changed)
+            for name, changed, at in stages]
+
+
+def real_number_model_variants(values, record):
+    """The model bench's real-number parameters as they were before the oscillator step, then with each of
+    the step's terms added."""
+    band = int(record["band"])
+    table = {f"vco_frequency_{band}_{point}": value for point, value in enumerate(record["table_row"])}
+    before = {**values, **table, "sampler_buffer_delay": record["deck_buffer_delay"], "vco_lag_share": 0.0}
+    tuned = {name: values[name] for name in table}
+    return [
+        ("table K_VCO, deck zero", before),
+        ("+ zero at the real tank", {**before, "sampler_buffer_delay": record["tank_delay"]}),
+        ("+ K_VCO from the step", {**before, **tuned, "sampler_buffer_delay": record["tank_delay"]}),
+        ("+ its lag (the new model)", values),
+        ("K_VCO from the step alone", {**before, **tuned}),
     ]
 
 
@@ -224,18 +268,24 @@ def main(argv=None):
     parser.add_argument("folder", type=Path, help="the loop bench's run folder, which holds cycles.txt")
     parser.add_argument("--real-number", action="store_true", help="also rerun the real-number phase step")
     parser.add_argument("--out", type=Path, help="folder for the real-number runs (default: FOLDER/inloop_terms)")
+    parser.add_argument("--model", type=Path, help="a model bench's run folder at the same corner and design, whose "
+                                                   "terms are added one at a time in place of the run's own")
     arguments = parser.parse_args(argv)
     try:
         run = load(arguments.folder)
         errors = run.track[run.enabled:]
+        record = load_model(arguments.model) if arguments.model else None
         print(f"{'linear loop':40} {'agreement %':>11} {'bw MHz':>7} {'peak dB':>7}")
-        for variant in variants(run):
+        for variant in variants(run) + (model_variants(run, record) if record else []):
             agreement = bench.agreement_pct(variant.errors, errors, run.zero)
             shape = (f"{loop_model.bandwidth(variant.loop) / 1e6:7.2f} {loop_model.peaking_db(variant.loop):7.2f}"
                      if variant.loop is not None else f"{'':7} {'':7}")
             print(f"{variant.name:40} {agreement:11.1f} {shape}")
         if arguments.real_number:
             values = read_parameters(arguments.folder / bench.PARAMETER_FILE)
+            if "vco_lag_share" not in values:
+                print("the run's parameters predate the oscillator's lag, so they run without one")
+                values.update(vco_lag_share=0.0, vco_lag_time=5e-9)
             out = arguments.out or arguments.folder / "inloop_terms"
             compiled = bench.compile_logic(out)
             plain, _, _ = identify.detector(run.rows, run.zero * 1e12)
@@ -245,6 +295,10 @@ def main(argv=None):
             for name, changed in real_number_variants(run, values, kvco, run.loop.kvco,
                                                       identify.filter_fit(run.rows), plain, block_gain):
                 print(f"{name:40} {real_number_agreement(run, changed, out, compiled):11.1f}")
+            if record:
+                model_values = read_parameters(arguments.model / bench.PARAMETER_FILE)
+                for name, changed in real_number_model_variants(model_values, record):
+                    print(f"{name:40} {real_number_agreement(run, changed, out, compiled):11.1f}")
     except (IdentifyError, RunError, ValueError) as error:
         print(f"inloop_terms: {error}", file=sys.stderr)
         return 2
