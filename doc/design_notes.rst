@@ -327,6 +327,106 @@ Loop model and block measurements
   now sits about 13 ps before the steepest part of the held-voltage curve. The typical bandwidth is
   2.80 MHz (model bench).
 
+Oscillator start and the loop's release
+---------------------------------------
+
+- The loop runs at fast and slow started +44 and −53 ppm from their open runs' estimate (loop bench,
+  schematic, 2026-12-24). The oscillator with every load and a stiff vctrl (make vco-start, typical,
+  400 ns) drifted +230, +56, +10 and +3.3 ppm at 20, 100, 200 and 300 ns. As the swing builds it kicks
+  the var_b gates about 12 mV low through their 1 pF couplings and pulls var_high 3.3 mV low, and both
+  came back through 31 kΩ with about 50 ns. A 1 mV move of var_high moves the oscillator −33 ppm at
+  typical and −38 ppm at slow.
+- The gate resistors are now 4 kΩ and the var_high and var_low ladder 5 kΩ in all (240 µA, 0.32 kΩ at
+  var_high), with the same 0.93 and 0.54 of vdd. The gates are within 0.7 mV of their final value by
+  20 ns and 0.05 mV by 50 ns at every corner, and the typical drift reads +11.5, +1.1, +1.7 and
+  +0.3 ppm at 20, 100, 200 and 300 ns (make vco-start, 2026-12-25). The lower gate resistance costs
+  about 4 % of swing (0.429 to 0.413 V at typical) and 0.27 mW in the ladder.
+- The steeper lock point at slow raised the bandwidth to 5.05 MHz. C2 inside vco_core is now 1.74 pF,
+  so C2 reads 2.36, 2.21 and 2.07 pF at slow, typical and fast (model bench) and the slow bandwidth
+  4.81 MHz.
+- A tail of about 20 ns remains at slow and fast (+115 and −38 ppm at 20 ns, +11 and −2 ppm at
+  100 ns). The varactor ladder, the bank bias, the buffers' gate ladders and the sampler buffers'
+  presets were each ruled out by 100 ns runs at slow. Its cause is not shown.
+- The vco bench carried a 1.5 pF stand-in for C2 behind vctrl, which loop_filter does not contain, so
+  its ripple read about 40 % low. The bench now has the real loop filter behind vctrl, and the ripple
+  reads 30.9 mV at typical against 18.3 mV before (vco bench, 2026-12-24).
+- With the gates settling in about 5 ns, the loop bench's start-up kick fit no longer found one RC tail.
+  It took residues under 1.1 mV that decayed in 5 to 7 ns back to time zero, and started from those
+  presets the oscillator moved by +53 ppm at slow and −9.6 ppm at fast over the open runs' window. The
+  presets added a tail instead of cancelling one, so they were removed with their fit.
+- The oscillator still drifts after the pre-roll. At fixed vctrl, against 230 ns, it reads +16, +128
+  and +28 ppm at 20 ns and +3.5, +17.5 and +5.9 ppm at 80 ns (typical, slow, fast). The open runs'
+  estimate is read 15 to 45 ns after the start, so it missed the free cycles by −6.2, −90.3 and
+  +13.3 ppm, and the oscillator with its loads alone at the same preset misses them by −8.5, −88.2 and
+  +13.9 ppm. The cheaper run stands for the whole loop within 2.4 ppm.
+- The loop bench now runs the oscillator with its loads for 220 ns (run start) and a 45 ns twin 15 mV
+  higher (start_twin). The start run's miss over the free cycles corrects every open run's estimate,
+  the start run sets the first preset, and the twin gives the gain in place of the whole-loop probe.
+  With it every corner locked, and the closed runs started 3.7, 23.5 and 7.1 ppm below the estimate at
+  typical, slow and fast (loop bench, schematic, 2026-12-25, the sampler buffer before its current-source
+  loads).
+- At slow, the oscillator with its loads and the sampler at the closed run's preset, given the closed
+  run's reference edges, fell by up to 16.6 ppm at 90 ns and 8.0 ppm over the free cycles against a
+  twin on the pre-roll's reference grid. That step comes from the bench: the alignment moves the first
+  released reference edge 2 ns early, and the sampler buffers' clock moves with it. The rest, about
+  10 ppm within 10 ns of the release and 6 ppm by 210 ns, is not placed in a block yet.
+
+Sampler linearity over the corners
+----------------------------------
+
+- The model bench read held slopes of 8.60, 10.43 and 11.37 mV/ps at typical, slow and fast, and part of
+  that spread was the measurement. Its coarse sweep started two reference cycles after the pre-roll's
+  last edge, and the sampler buffer's tail comes from a switched-capacitor reference on the sampling
+  clock, which drifts while that clock stands still. In a step test at typical, sc_node rose from 0.64
+  to 0.82 V in 20 ns and the buffer's differential swing fell from 0.558 to 0.396 V at 60 ns, back to
+  0.551 V only at 220 ns. The sweeps' reference now runs on from the pre-roll. With that alone, the old
+  schematic reads 8.77, 9.89 and 10.65 mV/ps.
+- With the buffer settled the held voltage was still curved. Over 20 ps the early side's slope lay 11.5,
+  8.9 and 15.0 % below the slope at the zero. Three step tests at typical placed the cause: the pump on
+  or off moved the held voltage by less than 0.1 mV, the buffer's own recorded edge replayed into the
+  sampler gave the same curve, and an ideal ramp of the same slope gave a line straight within 3.1 %.
+  The curve was the buffer's edge. Its 400 Ω loads made the edge an RC response, steepest 15 ps before
+  the crossing and 30 % slower 25 ps after it.
+- The second stage now has PMOS current-source loads whose gates take the output common mode through
+  10 kΩ. Its pair is 64 µm, so the tail node stays above the mirror's triode region. The edge is a ramp
+  of tail current over load, and the track bias is 10 kΩ in place of 50 kΩ, so less of one sample is
+  left at the next. The held slope at the zero reads 7.83, 7.45 and 7.99 mV/ps, both sides stay within
+  6.6 % over 20 ps, and a sample leaves 2.5, 4.9 and 0.5 % of itself at the next (model bench,
+  2026-12-25). The memory at slow is partly unexplained.
+- Before that, 24 µm loads with a 32 µm pair put the output common mode at 0.57 V and the falling side
+  out of saturation, and 48 µm loads with 50 kΩ of track bias left a memory of 10.4 % at slow.
+- The held voltage is now a clipped ramp, which a tanh of a sine cannot follow, so the real-number SSPD
+  holds a ramp clipped at the largest held voltage.
+- The buffer's delay grew from 64 to 98 ps. The replica in the divider's path carries the same delay,
+  and the PFD error with the sampler on its zero reads −5.6 ps at typical against −10.2 ps before
+  (alignment bench, 2026-12-25). The alignment sweep starts 50 ps later.
+- The new loads made the whole loop's operating point fail at typical ("Transient op failed", loop bench,
+  CI run). The loads' common-mode gate is now one of the slow nodes that the quiet run settles and
+  every later run presets.
+
+The blocks in the loop
+----------------------
+
+- The loop bench reads each block inside its own closed run. The SSPD and the helper's pump reach vctrl
+  through 0 V ammeters in a copy of the top level, and each reference cycle gives the sampled error at
+  the tank, each pump's charge, vctrl, C1 and the frequency. The ammeters cost no measurable CPU.
+- At typical (loop bench, schematic, 2026-12-24, the blocks of that day) the detector moved 0.405 fC a
+  ps against the block bench's 0.340, its first cycle gave 0.90 of that against 0.96, and its zero at
+  the tank sat at −86.7 ps against −83.8 ps. K_VCO read 111.8 MHz/V, or 117.1 MHz/V with 10.6 % of it
+  behind 69 ns, against 114.8 MHz/V from the oscillator bench. The filter read within 1 % of its block.
+  The helper moved at most 0.09 fC a cycle.
+- Taken one at a time into the linear loop (tools/inloop_terms.py), the detector's zero at the tank
+  brings the agreement from 25.5 to 7.0 %, its gain to 22.1 %, and every term together to 5.3 %. At
+  lock the error at the sampler buffer's output sits within 0.04 ps of the bench's zero, so the zero's
+  difference is the tank-to-buffer delay, 66.3 ps in the loop against 63.0 ps in the SSPD bench, whose
+  tank is a sine of 0.429 V a side where the loop's swings 0.465 V.
+- The models now take that delay from the oscillator with its real loads. A 10 mV vctrl step of the
+  oscillator against its twin gives the gain, the share of it behind a first-order lag and the
+  tank-to-buffer delay at the loop's band and vctrl: 122.7, 158.5 and 157.4 MHz/V, 9.5, 10.9 and 17.5 %
+  behind 5.6, 10.0 and 4.0 ns, and 102.2, 103.6 and 101.0 ps against the SSPD deck's 97.9, 101.3 and
+  95.4 ps at typical, slow and fast (model bench, schematic, 2026-12-25). The linear loop and the
+  real-number oscillator carry the lag, and both settle on the SSPD's zero referred to the real tank.
+
 Crossed corners
 ---------------
 
