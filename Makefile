@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists test unit signoff loop blocks clean
+.PHONY: all netlists test unit signoff loop blocks flow clean
 
 all: netlists rtl
 
@@ -43,6 +43,12 @@ signoff: all
 # The whole transistor loop at the typical corner, printing its lock figures.
 loop: all
 	signoff sim signoff/pll.toml loop --corner typ
+
+# FLOW
+# The control logic through the kit's stock OpenROAD flow in build/flow, printing the routed slack at
+# the slow and fast corners and the routing's violations.
+flow:
+	python3 flow/flow.py --folder build/flow
 
 # BLOCK BENCHES
 # Benches that no row reads, at one corner (CORNER=slow or fast for the others).
