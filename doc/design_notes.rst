@@ -426,6 +426,11 @@ The blocks in the loop
   behind 5.6, 10.0 and 4.0 ns, and 102.2, 103.6 and 101.0 ps against the SSPD deck's 97.9, 101.3 and
   95.4 ps at typical, slow and fast (model bench, schematic, 2026-12-25). The linear loop and the
   real-number oscillator carry the lag, and both settle on the SSPD's zero referred to the real tank.
+- With those, the real-number loop agrees with the transistors on the phase step within 11.8, 13.9 and
+  13.9 % at typical, slow and fast, and the linear loop within 2.9, 3.9 and 7.5 % (loop bench,
+  schematic, 2026-12-25). With the SSPD's zero and K_VCO taken as before, the same transistor runs read
+  42.3, 18.2 and 51.9 % (linear 33.1, 20.7 and 56.6 %). The loop bench costs 3,436, 3,140 and
+  3,985 CPU s, of which the oscillator step takes about 150 s.
 
 Crossed corners
 ---------------
@@ -489,8 +494,36 @@ Control logic
   SSPD's zero and moved towards it by about 5 ps/µs: ten failures of case clear_round_trip (logic
   bench, model, typical, 2026-12-25). A tail that slow is of the order of the filter zero's time
   constant, R x C1 = 0.91 µs; its cause in the hand-over is not yet shown by a step test. Lock now
-  needs 256 silent cycles, 2.56 µs, and the case passes; the cold start locks in 10.59 µs and one band
-  step in 18.86 µs (same bench).
+  needs 256 silent cycles, 2.56 µs, and the case passes; the cold start locks in 10.73 µs and one band
+  step in 18.70 µs (same bench, with the typical parameters of the oscillator step).
+
+Control logic in the flow
+-------------------------
+
+- The first SDC stopped the clock at every pin on the reference net that is not a register clock. The
+  kit has no falling-edge flop, so synthesis clocks those flops through one inverter on that net, and
+  the stop left 45 of 388 registers without a clock, whose slack would read as met. The SDC now finds
+  the release gate backwards from the clear ports and stops the clock only there. The flow bench fails
+  when a register has no clock or the stopped pin is not on the reference net.
+- At floorplan, timing repair swapped the release gate's inputs, so the reference moved to the pin
+  without the stop. A dont_touch on the gate stopped the clock tree builder (ODB-0370), so pin swap and
+  gate cloning are off for the whole flow.
+- The clock tree builder gave the release gate's reference input a root buffer of its own, and port
+  buffers sat between the gate and the clears. The clears fell 0.44 ns after the reference against
+  0.30 ns at slow. A step after the clock tree removes those buffers, and the release takes 0.22 ns.
+- The clear's minimum delay also timed the reference's own fall through the gate, 0.12 ns at fast
+  against 0.25 ns. That fall cannot raise a clear, because the flop that arms it toggles on the same
+  edge behind the tree, so it is a false path on that edge through the gate only.
+- Routing at 35 % utilisation on the platform's tracks took about 10 minutes on 2 cores. Tracks on the
+  site and row grids, 55 % utilisation and half of Metal2 reserved in the global router bring the whole
+  flow to 4.7 minutes (flow bench, 2026-12-25), with a worst slack of +0.050 ns (hold at fast) and no
+  routing or antenna violation. The divided clock is timed at 8.6 ns with a source latency of 0.51 to
+  0.86 ns, the replica delay of the model bench from fast to slow.
+- The router's checker run in the flow's final session after extraction reported 13,451 markers, and a
+  fresh session on the same database found none. The routing checks run in a session of their own.
+- ``make lvs`` of the stock flow does no LVS on this platform as installed: the platform leaves
+  KLAYOUT_LVS_FILE unset, and the platform's own deck does not read the inputs that the flow passes.
+  No row needs it.
 
 Real-number models
 ------------------

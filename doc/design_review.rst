@@ -379,3 +379,53 @@ that came out of both are in the plan's Verification section.
        The larger R speeds the tail after the loop run's phase step, which had set lock_typical; a
        larger C1 would slow the settling run's pull-in (design notes).
      - ``peaking`` and ``bandwidth`` at every corner (model bench)
+
+Review of the loop against its blocks
+-------------------------------------
+
+A fourth review read the loop runs against step tests of each block at every corner (J1 to J3). Its
+findings on the jitter method, the spur bench and CI time (J4 to J6) come with the noise bench and the
+drawn sspd, and stand on the pending list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - J1
+     - A fit of the whole loop put half of the oscillator's control behind a 21 ns lag, but step tests of
+       each block showed at most about 15 % lagging, so the fit's other terms were as suspect as its lag.
+     - misses model_agreement
+     - The loop bench reads each block inside its own closed run (ammeters on each pump, C1 and vctrl a
+       cycle) and fits its own step response. The detector's zero at the tank was the largest term. The
+       models now take K_VCO, its lag and the tank-to-buffer delay from a vctrl step of the oscillator
+       with its real loads, and settle on the SSPD's zero referred to the real tank. The agreement reads
+       11.8, 13.9 and 13.9 % at typical, slow and fast (linear loop 2.9, 3.9 and 7.5 %), and the loop
+       bench's own fit reads 3.15, 4.43 and 3.75 MHz against the model's 3.17, 4.18 and 4.10 MHz (loop
+       bench, schematic, 2026-12-25).
+     - ``model_agreement`` at every corner; the loop bench prints ``loop_bw_mhz``, ``loop_peaking_db``
+       and the ``id_*`` figures of each block; the model bench prints the oscillator step
+   * - J2
+     - The fast and slow closed runs started +44 and −53 ppm from the open runs' estimate, because the
+       varactor gates' bias charged for about 50 ns after the oscillator started.
+     - misses lock_corners
+     - Gate resistors of 4 kΩ and a 5 kΩ ladder settle the gates in about 5 ns, and a 220 ns start run of
+       the oscillator with its loads corrects the open runs' estimate over the free cycles. The closed runs
+       start −2.5, −8.2 and −4.7 ppm from the estimate at typical, slow and fast, and every corner locks
+       (loop bench, schematic, 2026-12-25).
+     - ``lock_corners``; ``release_from_estimate_ppm`` of the loop bench; ``make vco-start`` at each
+       corner
+   * - J3
+     - The discriminator flops were cleared by the inverted reference, the edge that reads them, so behind
+       the clock tree a capture could see its own clear.
+     - misses loss of lock
+     - Each clear rises from a flop toggled on that falling edge and falls with the reference through one
+       gate kept off the clock tree. The flow removes the tree's buffers in front of that gate, and the
+       SDC bounds the clear's round trip.
+     - the logic bench's case ``clear_round_trip`` on a Yosys netlist with a 0.5 ns clock tree (round
+       trips of 0 to 1 ns); the fault ``discriminator_clear_from_reference``; ``logic_slack`` from the
+       flow
