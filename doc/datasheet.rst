@@ -142,28 +142,29 @@ figure, and ``signoff/pending`` lists what is not met or not measured yet.
      - 2.81 to 3.68 GHz over the corners (vco bench)
    * - band overlap, every corner
      - at least 30 % of a step
-     - 104 % at the slow corner (vco bench)
+     - 119 % at the slow corner (vco bench)
    * - K_VCO in the locking band
      - none
-     - 109 to 152 MHz/V over the corners (vco and model benches)
+     - 122.7, 158.5 and 157.4 MHz/V at typical, slow and fast, from a 10 mV vctrl step at the lock point
+       (model bench)
    * - dead-zone half-width, every corner
      - 40 to 130 ps
      - 73.1 to 98.3 ps (discriminator bench)
    * - closed-loop bandwidth, every corner
      - 2 to 5 MHz
-     - 3.29, 4.73 and 4.56 MHz at typical, slow and fast (model bench)
+     - 3.13, 4.14 and 3.99 MHz at typical, slow and fast (model bench)
    * - closed-loop peaking, every corner
      - at most 1.5 dB
-     - 0.63, 1.00 and 0.62 dB (model bench)
+     - 0.64, 0.57 and 0.65 dB (model bench)
    * - lock from cold start, band search included
      - at most 20 µs
-     - 9.35, 10.94 and 8.20 µs (model bench); 16.73 µs with one band step (logic bench)
+     - 10.73, 12.21 and 10.48 µs (model bench); 18.70 µs with one band step (logic bench)
    * - frequency error flagged
      - 0.5 % within 1024 cycles, no false flag
      - 909 cycles, no false flag over 20,000 cycles (model bench)
    * - power in lock at typical
      - at most 36 mW
-     - 21.17 mW (loop bench)
+     - 21.54 mW (loop bench)
    * - integrated jitter, 10 kHz to 50 MHz
      - at most 1.5 ps rms
      - not measured yet; the noise budget is not built
@@ -172,10 +173,9 @@ figure, and ``signoff/pending`` lists what is not met or not measured yet.
      - not measured yet; the spur bench is not built
    * - lock on transistors
      - locked at every corner
-     - met at typical and slow (drift +1.08 and −0.25 ppm against the lock meter's 3); at fast the
-       phase ends 1.76 ps from the zero but drifts +3.75 ppm, the closed run having started 44 ppm off
-       (loop bench); ten reference cycles show the right count and sign at every corner (ten_cycles
-       bench); see the README
+     - met at every corner (drift +2.21, +0.01 and +1.65 ppm against the lock meter's 3, loop bench);
+       ten reference cycles show the right count and sign at every corner (ten_cycles bench); see the
+       README
 
 Current by block
 ----------------

@@ -854,3 +854,8 @@ CI time
   against 26 to 30 before, but that run alone took 3,448 CPU s, so the fast loop bench took 4,635 CPU s
   against its budget of 4,500. ``ci_time`` stays on the pending list; the cost of the whole loop a
   simulated ns is what is left to cut.
+- The CI run on a clean clone of 7bc67b2 (started at 07:21 on 2026-12-25) took 85.7 minutes (spec check
+  72.1, fault reruns 12.3) and ended SIGNOFF OPEN with exit 0. The whole loop's closed runs cost 2,012,
+  1,818 and 2,491 CPU s at typical, slow and fast, against 2,868 to 3,536 before the sampler buffer's
+  current-source loads and the oscillator's 4 kΩ gate bias. Which of the two saved the time is not read.
+  The fast loop bench took 3,610 CPU s against its 4,500, and ``ci_time`` has left the pending list.
