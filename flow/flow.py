@@ -185,8 +185,9 @@ def figures(report_text, drc_text):
     values = slacks(found)
     worst_slack, (check, corner) = worst(values)
     release_pins(found)
-    if unclocked(found):
-        raise FlowError(f"{unclocked(found)} registers have no clock, so their slack is not timed")
+    missing = unclocked(found)
+    if missing:
+        raise FlowError(f"{missing} registers have no clock, so their slack is not timed")
     drc = drc_violations(drc_text)
     antenna = antenna_nets(found)
     result = {f"{name}_{where}_ns": value for (name, where), value in values.items()}
