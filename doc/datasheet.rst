@@ -53,9 +53,12 @@ After reset the logic holds the bias off, both pumps off and vctrl at vmid. With
 
 ``out_enable`` rises at the first lock and stays up through a re-acquisition. In LOCKED the frequency
 monitor counts the divided clock over a sliding 1024-cycle window, evaluated every 128 cycles, and sets
-``frequency_error`` beyond 0.3 %. It keeps running after a loss of lock and after ``cal_fail``. A
-watchdog clocked by the divided clock sets ``reference_lost`` when the reference stops. Manual mode
-(``CONTROL.manual``) holds the sequencer and applies the band written to ``BAND``.
+``frequency_error`` beyond 0.3 %. It keeps running after a loss of lock and after ``cal_fail``. The
+watchdog on the divided clock does not set ``reference_lost`` when the reference stops, and does not
+turn the pumps off. The sampler buffers' tail bias is refreshed by the sample clock, so the divided
+clock stops with the reference before the watchdog has counted its 32 cycles (schematic, typical
+corner). Only the logic bench's real-number models set it. Manual mode (``CONTROL.manual``) holds the
+sequencer and applies the band written to ``BAND``.
 
 Ports
 -----
@@ -87,7 +90,7 @@ Ports
      - 3.2 GHz CML clock into 200 fF a side
    * - locked, cal_fail, frequency_error, reference_lost
      - out
-     - status, as in STATUS
+     - status, as in STATUS (reference_lost is not set on a stopped reference, see Operation)
    * - vctrl
      - analog
      - control voltage, for test
@@ -115,7 +118,7 @@ Registers
    * - STATUS
      - 0x8
      - 0 locked, 1 lock_lost (W1C), 2 frequency_error (W1C), 3 cal_fail, 6:4 cause, 11:8 state,
-       12 bus_error (W1C), 13 reference_lost (W1C)
+       12 bus_error (W1C), 13 reference_lost (W1C, not set on a stopped reference, see Operation)
      - cause 1 divided clock stopped, 2 counts still moving, 3 range cannot reach 3.2 GHz, 4 helper still
        active after the band steps
    * - COUNT

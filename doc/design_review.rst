@@ -53,7 +53,9 @@ severity, the fix we made or the reason for none, and the run or test that cover
      - A stopped divided clock hangs the sequencer, and counter flops stay unknown.
      - misses logic_bench
      - Count time-outs, an asynchronous reset in the divided-clock domain released through its own
-       synchroniser, and a reference watchdog clocked by the divided clock.
+       synchroniser, and a reference watchdog clocked by the divided clock. The watchdog trips in the
+       logic bench's models only. On transistors the divided clock stops with the reference, so the
+       watchdog never counts to its trip.
      - logic bench cases with the divided clock stopped in search and in lock; the reference
        watchdog's testbench (``tests/rtl``); ``logic_reset`` (Icarus)
    * - R7
@@ -261,6 +263,8 @@ review's notes.
      - fault end state
      - The sequencer's helper_pump pin, high in ACQUIRE only, gates fll_enable after the hand-over. Any
        activity or loss of lock in lock returns to ACQUIRE, and the pump is back within two cycles.
+       The watchdog that turns both pumps off trips in the logic bench's models only. On transistors
+       the divided clock stops with the reference, so it never counts to its trip.
      - logic bench case ``reference_lost_in_lock`` (stopped low and high: lost after 326 and 331 ns, C1
        moves 0.000 mV, relock 4.34 µs after the reference returns; 185 mV with the old gating); sequencer
        and pll_control testbenches
